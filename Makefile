@@ -1,0 +1,54 @@
+PDK_ROOT ?= /opt/pdk
+override PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+CORNER ?= typ
+AMP ?= 1.0
+CONFIG := signoff/fromb.toml
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLIST_DIR := build/netlist
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists design f3db thd psr noise cv test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+design:
+	$(PYTHON) -m fromb.design
+
+f3db: netlists
+	signoff sim $(CONFIG) f3db --corner $(CORNER)
+
+thd: netlists
+	signoff sim $(CONFIG) thd --corner $(CORNER) --at amp=$(AMP)
+
+psr: netlists
+	signoff sim $(CONFIG) psr --corner $(CORNER) --samples 3
+
+noise: netlists
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+cv: build/netlist/fromb_capunit.spice
+	$(PYTHON) scripts/cv.py --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# xschem needs a writable ~/.xschem, and parallel runs must not share an undo file
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(NETLIST_DIR) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ || { echo "netlist of $* is incomplete" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* fromb_biquad: two-integrator loop, every capacitor an sg13_hv_nmos gate
+
+.subckt fromb_biquad vdd vdd_dig vss clk inp inn outp outn
+
+* references, bias and clocks
+xref vdd vss vcmo vcmi fromb_ref
+xbias vdd vss vbp vbpc vbnc vbn fromb_bias
+xclk vdd vdd_dig vss clk p1 p1b p1d p1db p2 p2b p2d p2db fromb_clkgen
+
+* integrator 1: input and output feedback
+xcore1 vdd vss inp inn outp outn sum1p sum1n v1p v1n vcmo vcmi
++ p1 p1b p1d p1db p2 p2b p2d p2db fromb_int1_core
+xota1 vdd vss sum1n sum1p v1p v1n vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b fromb_ota
+
+* integrator 2: coupling and damping
+xcore2 vdd vss v1p v1n outp outn sum2p sum2n outp outn vcmo vcmi
++ p1 p1b p1d p1db p2 p2b p2d p2db fromb_int2_core
+xota2 vdd vss sum2n sum2p outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b fromb_ota
+
+.ends fromb_biquad

@@ -1,0 +1,88 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from fromb import design
+
+XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
+
+
+def test_bilinear_denominator():
+    # z^2 - 1.5610 z + 0.6413 for 100 kHz at 2 MHz
+    _, c1, c0 = design.bilinear_butterworth(100e3)
+    assert c1 == pytest.approx(-1.5610, abs=5e-4)
+    assert c0 == pytest.approx(0.6413, abs=5e-4)
+
+
+def test_response_matches_a_direct_filter():
+    ratios = design.Ratios(a1=0.18, a2=0.18, b=0.44, d=0.43)
+    frequency = np.array([1e3, 50e3, 100e3, 300e3])
+    vout, _ = ratios.response(frequency)
+    _, expected = signal.freqz([ratios.a1 * ratios.b], ratios.denominator(), worN=frequency, fs=design.FS)
+    assert np.allclose(np.abs(vout), np.abs(expected), rtol=1e-9)
+
+
+def test_corrected_ratios_meet_the_cutoff():
+    f_analog, ideal = design.corrected_ratios()
+    f3db, gain = design.f3db(ideal)
+    assert f3db == pytest.approx(100e3, rel=1e-5)
+    assert gain == pytest.approx(0.0, abs=1e-9)
+
+    # the constant numerator alone would put -3 dB near 102.5 kHz
+    uncorrected = design.ratios_for(100e3)
+    assert design.f3db(uncorrected)[0] == pytest.approx(102.5e3, rel=5e-3)
+    assert f_analog < 100e3
+
+
+def test_scaling_equalises_the_peaks():
+    _, ideal = design.corrected_ratios()
+    vout, v1 = ideal.response(design.GRID)
+    assert np.max(np.abs(v1)) == pytest.approx(np.max(np.abs(vout)), rel=1e-6)
+
+
+def test_rounded_units_meet_the_tolerance():
+    _, ideal = design.corrected_ratios()
+    units, f3db = design.round_to_units(ideal)
+    assert abs(f3db / 100e3 - 1) <= design.TOLERANCE
+    assert min(units.input1, units.coupling2, units.damping2) >= design.MIN_SAMPLING_UNITS
+
+
+def test_a_halved_branch_misses_the_tolerance():
+    units = design.Units(39, 7, 7, 16, 7, 7)
+    halved = design.Units(39, 7, 7, 16, 7, 3)
+    assert abs(design.f3db(units.ratios())[0] / 100e3 - 1) <= design.TOLERANCE
+    assert abs(design.f3db(halved.ratios())[0] / 100e3 - 1) > design.TOLERANCE
+
+
+def test_branch_transfers_give_the_filter():
+    units = design.Units(39, 7, 7, 16, 7, 7)
+    ratios = units.ratios()
+    transfers = ratios.branch_transfers()
+    z = np.exp(2j * np.pi * np.array([1e3, 80e3]) / design.FS)
+    vout, _ = ratios.response(np.array([1e3, 80e3]))
+    assert np.allclose(np.abs(transfers["int1_input"](z)), np.abs(vout))
+
+    # the damping branch is a high-pass from integrator 2: zero gain at DC
+    assert abs(transfers["int2_damping"](1.0 + 0j)) == pytest.approx(0.0, abs=1e-12)
+
+
+def fingers(cell, device):
+    text = (XSCHEM / f"{cell}.sch").read_text()
+    match = re.search(r"\{name=" + device + r"\n[^}]*?ng=(\d+)", text)
+    assert match, f"{device} not found in {cell}"
+    return int(match.group(1))
+
+
+def test_schematics_carry_the_design_units():
+    _, ideal = design.corrected_ratios()
+    units, _ = design.round_to_units(ideal)
+    for side in "pn":
+        assert fingers("fromb_int1_core", f"MCF{side}") == units.integrating1
+        assert fingers("fromb_int1_core", f"MSin{side}") == units.input1
+        assert fingers("fromb_int1_core", f"MSfb{side}") == units.feedback1
+        assert fingers("fromb_int2_core", f"MCF{side}") == units.integrating2
+        assert fingers("fromb_int2_core", f"MSin{side}") == units.coupling2
+        assert fingers("fromb_int2_core", f"MSfb{side}") == units.damping2
