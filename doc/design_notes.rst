@@ -45,7 +45,11 @@ Filter transient sixteen times slower than with ideal clocks
    capacitance. The slow ramps into high-gain inverters held ngspice to steps of
    about 0.08 ns for 40 ns after every clk edge, about 1,000 timepoints a clock
    period, so the whole filter took about 40 s of CPU per microsecond. The
-   delays are now made with short inverter chains.
+   generator was redrawn with 38 devices instead of 90: the level shifter and
+   the non-overlap gate are one stage, whose weak pMOS load sets the
+   non-overlap, and long-channel inverters set the lag. Its bench fell from
+   39 s to 15 s of CPU for 5 us, and the whole filter from about 40 to about
+   5 s of CPU per microsecond at reltol 1e-3.
 
 Filter benches
 --------------
@@ -68,6 +72,31 @@ Noise floor of the gate capacitors
    ``.noise`` of a branch capacitor's terminal voltage flattens above 1 GHz at
    about 1 nV/sqrt(Hz), the thermal noise of the gate capacitor's own series
    resistance, which the stored charge never sees. Integrated to 100 GHz it
-   would double the sampled variance. The sweep stops at 1 GHz, past the
-   switch networks' bandwidth, and the remaining floor makes the estimate
-   pessimistic by some 10%.
+   would double the sampled variance. The band stops at 1 GHz, past the switch
+   networks' bandwidth of about 150 MHz. The usual tail check then failed at
+   fast (the tail beyond 1 GHz read 25% of the total), so the sweep now runs on
+   to 100 GHz and the bench checks that the density above 1 GHz is a flat floor
+   instead. The floor left inside the band makes the estimate pessimistic by
+   some 10%.
+
+Timestep too small
+   Three transients stopped with "timestep too small", two at fast with reltol
+   1e-3 and one at slow_hot with reltol 1e-4, each at a clk edge and mostly
+   naming the node clk. The bench drove clk through 100 ohm into a
+   sg13_lv inverter gate of about 1 fF, a 0.1 ps time constant. itl4 = 100
+   and rshunt did not help. The clk pin now carries 100 fF of kit wire load in
+   every filter deck, and the failing deck then runs through at reltol 1e-3.
+
+Frozen operating point at fast
+   The frozen-phase decks found no operating point at fast and fell back to a
+   transient one that ran for minutes. The .op now starts from every node value
+   of the transient as a ``.nodeset``, and the references are tied at DC to
+   their transient values, since the switched branches' mean current moves them
+   by up to about 0.1 V at 3.0 and 3.6 V and a frozen network has no such
+   current. Without that tie the CMFB refresh plate read 30 mV off the transient
+   and voided the run.
+
+THD record not coherent
+   Starting the 160-sample record 20 us after the tone began left the start-up
+   transient of the filter at -77 to -80 dBc beside the fundamental, and the
+   coherence check refused the record. The record now starts at 40 us.

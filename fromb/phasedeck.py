@@ -151,9 +151,14 @@ OTA_NETS = {
 }
 
 
+# The switched branches load the references with a mean current that a frozen .op lacks,
+# so the references are tied at DC to their transient values too.
+REFERENCES = ("xdut.vcmo", "xdut.vcmi")
+
+
 def node_list(internal):
-    """Every node that the comparison reads: the OTAs' ports and inner nodes."""
-    nodes = []
+    """Every node that the comparison reads: the references and the OTAs' ports and inner nodes."""
+    nodes = list(REFERENCES)
     for ota, nets in OTA_NETS.items():
         nodes += list(nets.values())
         nodes += [f"xdut.{ota}.{node}" for node in internal]
@@ -178,6 +183,7 @@ vdd vdd 0 {{vdd}}
 vdig vdd_dig 0 {{vdd_dig}}
 {clock}
 rclk clk0 clk 100
+xclkwire clk 0 cparasitic c=100f
 vinp inp0 0 2.2
 vinn inn0 0 2.2
 rinp inp0 inp 500
@@ -186,6 +192,7 @@ rinn inn0 inn 500
 xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad_probe
 {load}
 {extra}
+{start}
 
 .control
 {control}
@@ -193,6 +200,14 @@ xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad_probe
 .end
 """
 
+# the clock generator's phase latch needs a start, and the summing and CMFB nodes float at dc
+RUNNING_START = """.nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}
+.ic v(xdut.sum1p)=0.5 v(xdut.sum1n)=0.5 v(xdut.sum2p)=0.5 v(xdut.sum2n)=0.5
+.ic v(xdut.xota1.cmfb)=0.77 v(xdut.xota2.cmfb)=0.77"""
+FROZEN_START = {
+    "p1": ".nodeset v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p2)=0 v(xdut.p2d)=0",
+    "p2": ".nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}",
+}
 RUNNING_CLOCK = "vclk clk0 0 pulse(0 {vdd_dig} 0 1n 1n 249n 500n)"
 RUNNING_LOAD = "xload vdd 0 outp outn dsload"
 STATIC_LOAD = """vphs phs 0 {sample}
@@ -218,7 +233,7 @@ def transient_state(root, header, netlist, folder, title, settle=20e-6):
         control.append(f"meas tran {key(node)}__p2 find v({node}) at={t_p2:.9g}")
     deck = TOP.format(title=title + " transient", header=header, netlist=netlist, root=root, ota=ota,
                       filter=probe_filter(root, {o: "" for o in OTAS}), clock=RUNNING_CLOCK,
-                      load=RUNNING_LOAD, extra="", control="\n".join(control))
+                      load=RUNNING_LOAD, extra="", start=RUNNING_START, control="\n".join(control))
     path = os.path.join(folder, "transient.sp")
     open(path, "w").write(deck)
     figures = run(path, os.path.join(folder, "transient.log"))
@@ -232,6 +247,12 @@ def transient_state(root, header, netlist, folder, title, settle=20e-6):
             values[node] = figures[name]
         state[phase] = values
     return state, internal
+
+
+def frozen_start(phase, state):
+    """Clock state and every transient node value as .nodeset hints for the frozen .op."""
+    hints = " ".join(f"v({node})={value:.6f}" for node, value in state.items())
+    return FROZEN_START[phase] + "\n.nodeset " + hints
 
 
 def ties(state, internal):
@@ -253,13 +274,16 @@ def phase_deck(root, header, netlist, folder, title, phase, state, internal, con
     clock = "vclk clk0 0 {vdd_dig}" if high else "vclk clk0 0 0"
     load = STATIC_LOAD.format(sample="{vdd}" if high else "0", sample_b="0" if high else "{vdd}",
                               reset="0" if high else "{vdd}", reset_b="{vdd}" if high else "0")
+    references = "\n".join(f"ltie_{key(node)} {node} tie_{key(node)} {TIE_HENRY}\n"
+                           f"vtie_{key(node)} tie_{key(node)} 0 dc {state[node]:.6f}" for node in REFERENCES)
     check = ["op"]
     for node in nodes:
         check.append(f"let {key(node)}__op = v({node})")
         check.append(f'echo "{key(node)}__op = $&{key(node)}__op"')
     deck = TOP.format(title=f"{title} {phase}", header=header, netlist=netlist, root=root, ota=ota,
                       filter=probe_filter(root, ties(state, internal)), clock=clock, load=load,
-                      extra=extra, control="\n".join(check + control))
+                      extra=extra + "\n" + references, start=frozen_start(phase, state),
+                      control="\n".join(check + control))
     path = os.path.join(folder, f"{phase}.sp")
     open(path, "w").write(deck)
     figures = run(path, os.path.join(folder, f"{phase}.log"))

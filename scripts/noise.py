@@ -9,16 +9,20 @@ and shaped by the branch's transfer to the output.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from fromb import design, noise, phasedeck, rawfile  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Above 1 GHz the terminal density flattens into the gate capacitors' own series-resistance
-# noise, which the stored charge never sees, so the sweep stops there and its tail check is
-# widened to a quarter of the total.
-SWEEP_TOP = 1e9
-TAIL_LIMIT = 0.25
+# noise, which the stored charge never sees. The sweep runs on to 100 GHz to show that floor,
+# the band stops at 1 GHz, and a density that still falls by more than FLOOR_SPREAD above
+# 1 GHz is refused in place of the usual tail check.
+BAND_TOP = 1e9
+SWEEP_TOP = 1e11
+FLOOR_SPREAD = 2.5
 BRANCHES = {
     "int1_input": ("xcore1", "in"),
     "int1_feedback": ("xcore1", "fb"),
@@ -33,6 +37,20 @@ def branch_probe(name, core, branch):
                                           for side in ("p", "n") for plate in ("g", "b"))
     return (f"e_{name}_p half_{name} 0 {gate_p} {bottom_p} 1\n"
             f"e_{name}_n br_{name} half_{name} {gate_n} {bottom_n} -1")
+
+
+def branch_variance(frequency, density, where):
+    """Variance held on a branch capacitor: its density integrated up to BAND_TOP."""
+    frequency = np.real(frequency)
+    density = np.abs(density)
+    floor = density[frequency >= BAND_TOP]
+    if floor.size < 2 or frequency[-1] < SWEEP_TOP * 0.99:
+        raise noise.NoiseError(f"{where}: the sweep does not reach {SWEEP_TOP:g} Hz")
+    if floor.max() > FLOOR_SPREAD * floor.min():
+        raise noise.NoiseError(f"{where}: the density above {BAND_TOP:g} Hz falls by "
+                               f"{floor.max() / floor.min():.2f} times, so it is no floor")
+    band = frequency <= BAND_TOP
+    return noise.sampled_variance(frequency[band], density[band], tail_limit=1.0)
 
 
 def noise_control(folder, phase):
@@ -75,8 +93,7 @@ def main():
             if label == "hold":
                 hold = (plot["frequency"], plot["onoise_spectrum"])
             else:
-                variance = noise.sampled_variance(plot["frequency"], plot["onoise_spectrum"],
-                                                  tail_limit=TAIL_LIMIT)
+                variance = branch_variance(plot["frequency"], plot["onoise_spectrum"], f"{label} in {phase}")
                 variances[label].append(variance)
                 lines.append(f"sampled_{label}_{phase}_uvrms = {variance ** 0.5 * 1e6:.2f}")
 

@@ -1,0 +1,22 @@
+* the filter as every transient bench drives and loads it
+
+* the clk pin's wiring keeps the input node from a 0.1 ps time constant, which stopped
+* the transient with "timestep too small"
+
+.include spice/fromb_biquad.spice
+.include benches/dsload.spice
+
+vdig vdd_dig 0 {vdd_dig}
+vclk clk0 0 pulse(0 {vdd_dig} 0 1n 1n 249n 500n)
+rclk clk0 clk 100
+xclkwire clk 0 cparasitic c=100f
+rinp inp0 inp 500
+rinn inn0 inn 500
+
+xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad
+xload vdd 0 outp outn dsload
+
+* the clock generator's phase latch needs a start, and the summing and CMFB nodes float at dc
+.nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}
+.ic v(xdut.sum1p)=0.5 v(xdut.sum1n)=0.5 v(xdut.sum2p)=0.5 v(xdut.sum2n)=0.5
+.ic v(xdut.xota1.cmfb)=0.77 v(xdut.xota2.cmfb)=0.77
