@@ -1,7 +1,7 @@
 * the filter as every transient bench drives and loads it
 
-* the clk pin's wiring keeps the input node from a 0.1 ps time constant, which stopped
-* the transient with "timestep too small"
+* pin wiring on clk, inp and inn keeps each pin from a picosecond time constant behind its
+* source resistance, which stopped transients with "timestep too small"
 
 .include spice/fromb_biquad.spice
 .include benches/dsload.spice
@@ -12,6 +12,8 @@ rclk clk0 clk 100
 xclkwire clk 0 cparasitic c=100f
 rinp inp0 inp 500
 rinn inn0 inn 500
+xinwirep inp 0 cparasitic c=100f
+xinwiren inn 0 cparasitic c=100f
 
 xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad
 xload vdd 0 outp outn dsload

@@ -80,12 +80,13 @@ Noise floor of the gate capacitors
    some 10%.
 
 Timestep too small
-   Three transients stopped with "timestep too small", two at fast with reltol
-   1e-3 and one at slow_hot with reltol 1e-4, each at a clk edge and mostly
-   naming the node clk. The bench drove clk through 100 ohm into a
-   sg13_lv inverter gate of about 1 fF, a 0.1 ps time constant. itl4 = 100
-   and rshunt did not help. The clk pin now carries 100 fF of kit wire load in
-   every filter deck, and the failing deck then runs through at reltol 1e-3.
+   Five transients stopped with "timestep too small", at fast and typ with
+   reltol 1e-3 and at slow_hot with reltol 1e-4, each naming clk or inp. The
+   bench drove clk through 100 ohm into an sg13_lv gate of about 1 fF and each
+   input through 500 ohm into a few fF of switch junction, time constants of
+   0.1 to 3 ps. itl4 = 100 and rshunt did not help. Every filter deck now puts
+   100 fF of kit wire load on the clk, inp and inn pins, and the failing decks
+   then run through at reltol 1e-3.
 
 Frozen operating point at fast
    The frozen-phase decks found no operating point at fast and fell back to a

@@ -188,6 +188,8 @@ vinp inp0 0 2.2
 vinn inn0 0 2.2
 rinp inp0 inp 500
 rinn inn0 inn 500
+xinwirep inp 0 cparasitic c=100f
+xinwiren inn 0 cparasitic c=100f
 
 xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad_probe
 {load}

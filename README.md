@@ -88,4 +88,19 @@ The table is written by `scripts/results_table.py` from the last whole
 <!-- end of results -->
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons
-in `signoff/pending`.
+in `signoff/pending`. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+-40 C), slow_hot (ss, 3.0 V, 105 C) and fast (ff, 3.6 V, -40 C), with vdd_dig at
+1.2, 1.08, 1.08 and 1.32 V.
+
+![Frequency response at typ](doc/response.png)
+
+![THD record at typ](doc/spectrum.png)
+
+Both plots are made by `scripts/plots.py` from the raw files of the same run.
+
+## Documents
+
+- `doc/benches.rst`: what each bench runs, its figures and its CPU time.
+- `doc/design_notes.rst`: design failures met so far, with cause and fix.
+- `doc/design_review.rst`: the review of the plan and the test or run that covers
+  each case.
