@@ -1,7 +1,8 @@
 * the filter as every transient bench drives and loads it
 
-* pin wiring on clk, inp and inn keeps each pin from a picosecond time constant behind its
-* source resistance, which stopped transients with "timestep too small"
+* pin wiring on clk (1 pF, the clock pad and its route) and on inp and inn keeps each pin
+* from a picosecond time constant behind its source resistance, which stopped transients
+* with "timestep too small"
 
 .include spice/fromb_biquad.spice
 .include benches/dsload.spice
@@ -9,7 +10,7 @@
 vdig vdd_dig 0 {vdd_dig}
 vclk clk0 0 pulse(0 {vdd_dig} 0 1n 1n 249n 500n)
 rclk clk0 clk 100
-xclkwire clk 0 cparasitic c=100f
+xclkwire clk 0 cparasitic c=1p
 rinp inp0 inp 500
 rinn inn0 inn 500
 xinwirep inp 0 cparasitic c=100f

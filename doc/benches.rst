@@ -4,8 +4,8 @@ Benches
 Every bench is a plain ngspice deck, or a Python command where several
 simulations are needed, and is run by ``signoff`` at the four corners of the
 specification. The filter benches drive each input through 500 ohm from a source
-at 2.2 V, drive ``clk`` from ``{vdd_dig}`` with 1 ns edges through 100 ohm, put
-100 fF of pin wiring on ``clk``, ``inp`` and ``inn``, feed
+at 2.2 V, drive ``clk`` from ``{vdd_dig}`` with 1 ns edges through 100 ohm into
+1 pF of pad and route, put 100 fF of pin wiring on ``inp`` and ``inn``, feed
 the ``vdd_dig`` pin from ``{vdd_dig}``, and load each output with the
 delta-sigma input of ``benches/dsload.spice`` (0.5 pF of gate sampled in p1 and
 reset in p2, plus 0.1 pF of wiring). The output is sampled once a clock period,

@@ -80,13 +80,15 @@ Noise floor of the gate capacitors
    some 10%.
 
 Timestep too small
-   Five transients stopped with "timestep too small", at fast and typ with
-   reltol 1e-3 and at slow_hot with reltol 1e-4, each naming clk or inp. The
-   bench drove clk through 100 ohm into an sg13_lv gate of about 1 fF and each
-   input through 500 ohm into a few fF of switch junction, time constants of
-   0.1 to 3 ps. itl4 = 100 and rshunt did not help. Every filter deck now puts
-   100 fF of kit wire load on the clk, inp and inn pins, and the failing decks
-   then run through at reltol 1e-3.
+   Seven transients stopped with "timestep too small", at every corner but
+   slow, at reltol 1e-3 and at 1e-4, with gear and with trap, each near a clk
+   edge and naming clk or inp. The bench drove clk through 100 ohm into an
+   sg13_lv gate of about 1 fF and each input through 500 ohm into a few fF of
+   switch junction, time constants of 0.1 to 3 ps. itl4 = 100 and rshunt did
+   not help, and 100 fF on clk cured some cases but not a thd run at slow_hot.
+   Every filter deck now puts 1 pF on the clk pin (its pad and route) and
+   100 fF on inp and inn, and each failing deck then runs through at reltol
+   1e-3 with gear.
 
 Frozen operating point at fast
    The frozen-phase decks found no operating point at fast and fell back to a

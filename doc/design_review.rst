@@ -52,7 +52,10 @@ table keeps each failing case, the fix and the test or run that covers it.
        network, white after sampling and shaped by the branch's transfer.
        Each term is printed and labelled as an estimate.
      - ``noise`` at every corner; the unit test in which doubling one sampling
-       capacitor lowers its term by 3 dB
+       capacitor lowers its term by 3 dB. At slow_hot the estimate read
+       144 uVrms against a hand figure near 95 uVrms for kT/C alone, because it
+       counts each branch in both phases, the OTA noise that p2 folds in and the
+       gate capacitors' floor up to 1 GHz.
    * - R5
      - Stability benched in the integrating phase only misses the hold phase,
        where the feedback factor is higher and the margin lower.

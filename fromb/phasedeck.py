@@ -8,9 +8,9 @@ difference, and the CMFB node to the outputs' mean, through a source equal to th
 transient's difference. The .op that follows is compared node by node with the
 transient, and a difference over 10 mV voids the run.
 
-The OTAs are copies of fromb_ota from the signed-off netlist, with probe sources in
-series with the input gates and the CMFB gates, so that loop gains can be measured by
-voltage injection.
+The OTAs are copies of fromb_ota from the signed-off netlist, with voltage probes in
+series with the input gates and the CMFB gates and current probes beside them, so that
+loop gains can be measured by injection.
 """
 
 import os
@@ -53,7 +53,7 @@ def subckt(netlist_text, name):
     body, inside = [], False
     for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", name] or [w.lower() for w in words[:2]] == [".subckt", name]:
+        if [word.lower() for word in words[:2]] == [".subckt", name]:
             inside = True
             body.append(line)
             continue
@@ -89,7 +89,7 @@ def probe_ota(netlist_text, tied=True):
                 words[2] = renamed[words[2]]
             nodes.update(words[1:5])
         elif words[0][0] in "xX":
-            nodes.update(w for w in words[1:3])
+            nodes.update(words[1:3])
         lines.append(" ".join(words))
     if gates != set(renamed):
         raise DeckError(f"fromb_ota has no gates on {', '.join(sorted(set(renamed) - gates))}")
@@ -183,7 +183,7 @@ vdd vdd 0 {{vdd}}
 vdig vdd_dig 0 {{vdd_dig}}
 {clock}
 rclk clk0 clk 100
-xclkwire clk 0 cparasitic c=100f
+xclkwire clk 0 cparasitic c=1p
 vinp inp0 0 2.2
 vinn inn0 0 2.2
 rinp inp0 inp 500
@@ -260,7 +260,7 @@ def frozen_start(phase, state):
     return FROZEN_START[phase] + "\n.nodeset " + hints
 
 
-def ties(state, internal):
+def ties(state):
     """Tie source values of each OTA from one phase's transient values."""
     params = {}
     for ota, nets in OTA_NETS.items():
@@ -286,7 +286,7 @@ def phase_deck(root, header, netlist, folder, title, phase, state, internal, con
         check.append(f"let {key(node)}__op = v({node})")
         check.append(f'echo "{key(node)}__op = $&{key(node)}__op"')
     deck = TOP.format(title=f"{title} {phase}", header=header, netlist=netlist, root=root, ota=ota,
-                      filter=probe_filter(root, ties(state, internal)), clock=clock, load=load,
+                      filter=probe_filter(root, ties(state)), clock=clock, load=load,
                       extra=extra + "\n" + references, start=frozen_start(phase, state),
                       control="\n".join(check + control))
     path = os.path.join(folder, f"{phase}.sp")
