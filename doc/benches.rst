@@ -12,8 +12,9 @@ reset in p2, plus 0.1 pF of wiring). The output is sampled once a clock period,
 2 ns before the falling clk edge that ends p1.
 
 Each transient starts from an operating point in which the summing nodes are
-held at 0.5 V, the CMFB nodes at 0.77 V and the clock phases in the p2 state,
-then runs for the recovery time shown before it measures.
+held at 0.5 V, the CMFB nodes at 0.72 V, the OTA outputs at two thirds of vdd
+and the clock phases in the p2 state, then runs for the recovery time shown
+before it measures.
 
 The simulator runs with ``method=gear reltol=1e-3``. At typical, tightening
 reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB

@@ -56,11 +56,15 @@ Filter benches
 
 Outputs at a rail in the first operating point
    The summing nodes and the CMFB nodes have no DC path, so the first
-   operating point of a transient put the OTA outputs near ground and the
-   recovery took several microseconds. The decks now set ``.ic`` on the four
-   summing nodes (0.5 V), the CMFB nodes (0.77 V) and the four OTA outputs
-   (two thirds of vdd). The remaining common-mode recovery has a time constant
-   of about 3 us, well inside the 30 us allowed before a measurement.
+   operating point of a transient put the OTA outputs near a rail. Held at
+   0.77 V, the CMFB nodes then stopped the operating point at fast with
+   mismatch (gmin and source stepping and the transient fallback all failed),
+   and 0.74 V failed two of three fast samples. The decks now set ``.ic`` on
+   the summing nodes (0.5 V), the CMFB nodes (0.72 V) and the four OTA outputs
+   (two thirds of vdd), and ``.nodeset`` on the references and the bias. All
+   twelve operating points of three samples at each corner then converge
+   without a fallback. The common-mode recovery that remains has a time
+   constant of about 3 us.
 
 DC ties that stopped the transient
    The 1 GH inductors that tie the loops at DC made the first transient step
