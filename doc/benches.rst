@@ -16,7 +16,10 @@ held at 0.5 V, the CMFB nodes at 0.72 V, the OTA outputs at two thirds of vdd
 and the clock phases in the p2 state, then runs for the recovery time shown
 before it measures.
 
-The simulator runs with ``method=gear reltol=1e-3``. At typical, tightening
+The simulator runs with ``method=gear reltol=1e-3 gmin=1e-11``. The larger
+gmin carries the transients through the clock generator's junction excursions
+(see the design notes) and leaks about 20 pA from a summing node, which is
+negligible over a clock period. At typical, tightening
 reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB
 (-84.8 against -84.3 dBc) and doubled the CPU time.
 

@@ -84,15 +84,20 @@ Noise floor of the gate capacitors
    some 10%.
 
 Timestep too small
-   Seven transients stopped with "timestep too small", at every corner but
-   slow, at reltol 1e-3 and at 1e-4, with gear and with trap, each near a clk
-   edge and naming clk or inp. The bench drove clk through 100 ohm into an
-   sg13_lv gate of about 1 fF and each input through 500 ohm into a few fF of
-   switch junction, time constants of 0.1 to 3 ps. itl4 = 100 and rshunt did
-   not help, and 100 fF on clk cured some cases but not a thd run at slow_hot.
-   Every filter deck now puts 1 pF on the clk pin (its pad and route) and
-   100 fF on inp and inn, and each failing deck then runs through at reltol
-   1e-3 with gear.
+   Transients stopped with "timestep too small" at every corner, at reltol
+   1e-3 and 1e-4, with gear and with trap, each within 20 ns of a clk edge and
+   naming clk, inp or the level-shifter node ``ls1``. Two causes were found.
+   The bench drove clk through 100 ohm into an sg13_lv gate of about 1 fF and
+   each input through 500 ohm into a few fF of switch junction, time constants
+   of 0.1 to 3 ps, so every filter deck now puts 1 pF on the clk pin (its pad
+   and route) and 100 fF on inp and inn. The clock generator's level-shifter
+   nodes are also pulled to about -0.65 V, and its lag nodes swing from -0.8 to
+   3.8 V at slow, through gate coupling, which forward-biases drain junctions
+   at each edge. itl4 = 100, rshunt and trtol = 1 did not help, and reversing
+   the series pMOS pair of the level shifter moved the coupling onto its middle
+   node, which then fell to -9 V. The simulator now runs with gmin = 1e-11,
+   which carried the failing thd run at slow through, and the excursions stay
+   open for the generator's next cut.
 
 Frozen operating point at fast
    The frozen-phase decks found no operating point at fast and fell back to a
