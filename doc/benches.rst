@@ -95,38 +95,53 @@ noise, which the stored charge does not see. The sweep runs on to 100 GHz, and a
 density that still falls by more than 2.5 times between 1 and 100 GHz voids the
 run. The floor left inside the band makes the estimate pessimistic by some 10%.
 
-CPU time at typ
----------------
+CPU time a run
+--------------
 
-Measured with ``time signoff sim signoff/fromb.toml BENCH --corner typ`` on an
-8-core machine with four to six other simulations running.
+Each run is one ngspice thread. The figures are wall times of single runs with
+seven or eight other runs on the 8-core machine, so they are close to CPU times.
+They were taken at reltol 1e-3 from the run folders of the whole sign-off runs
+and the ``signoff sim`` runs named.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU a run
+     - Time a run
+     - Taken from
    * - ``f3db``
-     - 4.5 min
+     - 6.2 to 7.0 min
+     - sign-off run with gmin 1e-11, four corners
    * - ``thd``
-     - 10.2 min
+     - 15.3 to 16.0 min
+     - sign-off run with gmin 1e-11, four corners
    * - ``psr``
-     - 12 min
+     - 11 to 14 min
+     - first whole sign-off run, typ and slow samples
    * - ``offset``
-     - 2 min
-   * - ``power``
-     - 2.9 min
+     - 1.6 to 2.4 min
+     - first whole sign-off run, typ samples
+   * - ``noise``
+     - 2.4 to 2.5 min
+     - first whole sign-off run, typ, slow and slow_hot
    * - ``stability``
      - 3.6 min
-   * - ``noise``
-     - 3.7 min
+     - ``signoff sim`` at typ, 30 us transient (now 20 us)
+   * - ``power``
+     - not taken separately
+     -
    * - ``startup``
-     - 3 s (1 us ramp) to 12 s (1 ms ramp)
+     - 3 to 12 s
+     - ``signoff sim`` at typ, 1 us and 1 ms ramps
    * - ``cv``
      - 2.5 s
+     - ``signoff sim`` at typ
    * - ``ota``
      - 39 s
+     - ``signoff sim`` at typ
    * - ``ref``
      - 18 s
+     - ``signoff sim`` at typ
    * - ``clkgen``
      - 15 s
+     - ``signoff sim`` at typ

@@ -96,8 +96,11 @@ Timestep too small
    at each edge. itl4 = 100, rshunt and trtol = 1 did not help, and reversing
    the series pMOS pair of the level shifter moved the coupling onto its middle
    node, which then fell to -9 V. The simulator now runs with gmin = 1e-11,
-   which carried the failing thd run at slow through, and the excursions stay
-   open for the generator's next cut.
+   which carried one failing thd run at slow through, but the next whole run
+   still lost a thd run at fast and a psr sample at slow the same way. The
+   excursions stay open for the generator's next cut, and the psr and thd rows,
+   the longest runs, stand in the pending list with the simulator's stop as
+   their reason.
 
 Frozen operating point at fast
    The frozen-phase decks found no operating point at fast and fell back to a
