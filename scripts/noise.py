@@ -41,8 +41,9 @@ def branch_probe(name, core, branch):
 
 def branch_variance(frequency, density, where):
     """Variance held on a branch capacitor: its density integrated up to BAND_TOP."""
+    # real parts only, so that a negative or complex density still reaches the product code's checks
     frequency = np.real(frequency)
-    density = np.abs(density)
+    density = np.real(density)
     floor = density[frequency >= BAND_TOP]
     if floor.size < 2 or frequency[-1] < SWEEP_TOP * 0.99:
         raise noise.NoiseError(f"{where}: the sweep does not reach {SWEEP_TOP:g} Hz")
