@@ -12,34 +12,41 @@ NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists design f3db thd psr noise cv test signoff clean
+.PHONY: all deps netlists design f3db thd psr noise cv test signoff clean
 
 all: netlists
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
 design:
 	$(PYTHON) -m fromb.design
 
-f3db: netlists
+f3db: deps netlists
 	signoff sim $(CONFIG) f3db --corner $(CORNER)
 
-thd: netlists
+thd: deps netlists
 	signoff sim $(CONFIG) thd --corner $(CORNER) --at amp=$(AMP)
 
-psr: netlists
+psr: deps netlists
 	signoff sim $(CONFIG) psr --corner $(CORNER) --samples 3
 
-noise: netlists
+noise: deps netlists
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
-cv: build/netlist/fromb_capunit.spice
+cv: deps build/netlist/fromb_capunit.spice
 	$(PYTHON) scripts/cv.py --corner $(CORNER)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	signoff run $(CONFIG)
 
 # xschem needs a writable ~/.xschem, and parallel runs must not share an undo file

@@ -1,10 +1,7 @@
 * delta-sigma input load: 0.5 pF of MOS gate a side, sampled in p1 and reset to the output common mode in p2
+* its phases are the filter's own clock lines, as the converter shares the filter's clock
 
-.subckt dsload vdd vss outp outn
-vphs phs vss pulse(0 {vdd} 20n 1n 1n 218n 500n)
-vphsb phsb vss pulse({vdd} 0 20n 1n 1n 218n 500n)
-vphr phr vss pulse(0 {vdd} 270n 1n 1n 218n 500n)
-vphrb phrb vss pulse({vdd} 0 270n 1n 1n 218n 500n)
+.subckt dsload vdd vss outp outn phs phsb phr phrb
 vcm cm vss {vdd*2/3}
 vbot bot vss 0.5
 xsidep outp gp phs phsb phr phrb cm bot vdd vss dsside

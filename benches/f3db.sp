@@ -1,4 +1,4 @@
-fromb f3db: 100 mV differential step, output sampled at the end of p1
+fromb f3db: 100 mV differential step, output sampled as p1 falls
 
 .param tstep=15u
 
@@ -10,8 +10,8 @@ vinn inn0 0 pwl(0 2.2 {tstep} 2.2 {tstep+1n} 2.15)
 
 .control
 set filetype=binary
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.p1)
 tran 10n 47u
-write f3db.raw v(outp) v(outn)
+write f3db.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

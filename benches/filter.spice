@@ -17,7 +17,7 @@ xinwirep inp 0 cparasitic c=100f
 xinwiren inn 0 cparasitic c=100f
 
 xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad
-xload vdd 0 outp outn dsload
+xload vdd 0 outp outn xdut.p1 xdut.p1b xdut.p2 xdut.p2b dsload
 
 * the clock generator's phase latch and the references need a start at fast, and the summing
 * and CMFB nodes float at dc, so they and the OTA outputs start near their working levels

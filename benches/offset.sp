@@ -1,4 +1,4 @@
-fromb offset: zero input, output sampled at the end of p1
+fromb offset: zero input, output sampled as p1 falls
 
 vdd vdd 0 {vdd}
 vinp inp0 0 2.2
@@ -8,8 +8,8 @@ vinn inn0 0 2.2
 
 .control
 set filetype=binary
-save v(outp) v(outn)
-tran 10n 20.5u
-write offset.raw v(outp) v(outn)
+save v(outp) v(outn) v(xdut.p1)
+tran 10n 20.6u
+write offset.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

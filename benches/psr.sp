@@ -1,4 +1,4 @@
-fromb psr: 50 mV peak, 30 kHz on vdd, zero input, output sampled at the end of p1
+fromb psr: 50 mV peak, 30 kHz on vdd, zero input, output sampled as p1 falls
 
 vdd vdd 0 sin({vdd} 0.05 30k)
 vinp inp0 0 2.2
@@ -8,8 +8,8 @@ vinn inn0 0 2.2
 
 .control
 set filetype=binary
-save v(outp) v(outn)
-tran 10n 130.5u
-write psr.raw v(outp) v(outn)
+save v(outp) v(outn) v(xdut.p1)
+tran 10n 64.5u
+write psr.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

@@ -1,4 +1,4 @@
-fromb thd: 25 kHz tone at amp volts peak-to-peak differential, output sampled at the end of p1
+fromb thd: 25 kHz tone at amp volts peak-to-peak differential, output sampled as p1 falls
 
 .param amp=1.0
 
@@ -10,12 +10,12 @@ vinn inn0 0 sin(2.2 {-amp/4} 25k)
 
 .control
 set filetype=binary
-save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
-tran 10n 120.5u
-write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
-meas tran v1p_max max v(xdut.v1p) from=40u to=120u
-meas tran v1p_min min v(xdut.v1p) from=40u to=120u
-meas tran outp_max max v(outp) from=40u to=120u
-meas tran outp_min min v(outp) from=40u to=120u
+save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
+tran 10n 81u
+write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
+meas tran v1p_max max v(xdut.v1p) from=40u to=80u
+meas tran v1p_min min v(xdut.v1p) from=40u to=80u
+meas tran outp_max max v(outp) from=40u to=80u
+meas tran outp_min min v(outp) from=40u to=80u
 .endc
 .end

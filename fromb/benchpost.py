@@ -14,15 +14,29 @@ import numpy as np
 from fromb import rawfile, spectrum, stepresponse
 
 CLOCK_PERIOD = 500e-9
-# the output holds in p1, which ends with the falling clk edge at 250 ns
-SAMPLE_OFFSET = 248e-9
+# the converter's sampling switch opens as p1 falls, and the output holds through p1
+SAMPLING_LINE = "v(xdut.p1)"
+SPREAD_WINDOW = 40e-9
+SPREAD_STEP = 2e-9
+# a tenth of the output ripple that the psr limit of 45 dB allows at 50 mV
+DRIFT_LIMIT = 28e-6
 
 
-def output_samples(path, start, count):
+def read_output(path):
     plot = rawfile.read_plot(path, "tran")
-    time = plot["time"]
-    differential = plot["v(outp)"] - plot["v(outn)"]
-    return spectrum.sample_each_period(time, differential, start, CLOCK_PERIOD, count, SAMPLE_OFFSET)
+    return plot["time"], plot["v(outp)"] - plot["v(outn)"], plot[SAMPLING_LINE]
+
+
+def sampling_instants(time, line, start, count):
+    """The instant in each clock period from start at which the converter samples the output."""
+    return spectrum.falling_edges(time, line, start, CLOCK_PERIOD, count)
+
+
+def output_samples(path, start, count, before=0.0):
+    """The differential output before seconds ahead of each sampling instant."""
+    time, differential, line = read_output(path)
+    instants = sampling_instants(time, line, start, count) - before
+    return spectrum.sample_at(time, differential, instants)
 
 
 def f3db(folder, step_time=15e-6, settle=5e-6, step_height=0.1):
@@ -31,28 +45,43 @@ def f3db(folder, step_time=15e-6, settle=5e-6, step_height=0.1):
     after = 60
     samples = output_samples(os.path.join(folder, "f3db.raw"), first, before + after)
 
-    # the sample at step_time + 248 ns is the first that sees the step
+    # the period that starts with the step holds the first sample that sees it
     result = stepresponse.analyse(samples, before, step_height)
     return {"f3db_khz": result.f3db_hz / 1e3, "gain_db": result.gain_db}
 
 
-def thd(folder, start=40e-6, periods=2, tone=25e3):
+def thd(folder, start=40e-6, periods=1, tone=25e3):
+    """THD of a coherent record, and its spread over the last SPREAD_WINDOW before the sampling instant."""
     count = int(round(periods / tone / CLOCK_PERIOD))
-    samples = output_samples(os.path.join(folder, "thd.raw"), start, count)
-    result = spectrum.distortion(samples, periods)
+    time, differential, line = read_output(os.path.join(folder, "thd.raw"))
+    instants = sampling_instants(time, line, start, count + 1)
+
+    readings = []
+    for before in np.arange(0.0, SPREAD_WINDOW + SPREAD_STEP / 2, SPREAD_STEP):
+        samples = spectrum.sample_at(time, differential, instants - before)
+        readings.append(spectrum.distortion(samples[:-1], periods, wrap=samples[-1]))
+    result = readings[0]
+    spread = [reading.thd_dbc for reading in readings]
     return {"thd_dbc": result.thd_dbc,
             "fundamental_vpp": 2 * result.fundamental,
             "hd2_dbc": result.harmonic_dbc(2),
-            "hd3_dbc": result.harmonic_dbc(3)}
+            "hd3_dbc": result.harmonic_dbc(3),
+            "thd_spread_db": max(spread) - min(spread)}
 
 
-def psr(folder, start=30e-6, periods=3, ripple=30e3, amplitude=0.05):
-    count = int(round(periods / ripple / CLOCK_PERIOD))
-    samples = output_samples(os.path.join(folder, "psr.raw"), start, count)
-    output = spectrum.bin_amplitude(samples, periods)
-    if not output > 0:
-        raise ValueError("no ripple at the output bin")
-    return {"psr_db": 20 * math.log10(amplitude / output), "ripple_out_uv": output * 1e6}
+def psr(folder, start=30e-6, periods=1, ripple=30e3, amplitude=0.05):
+    """Output ripple by a least-squares sine at the ripple frequency, beside an offset and a drift."""
+    count = int(math.ceil(periods / ripple / CLOCK_PERIOD - 1e-9)) + 1
+    time, differential, line = read_output(os.path.join(folder, "psr.raw"))
+    instants = sampling_instants(time, line, start, count)
+    fit = spectrum.ripple_fit(instants, spectrum.sample_at(time, differential, instants), ripple)
+    if abs(fit.drift) > DRIFT_LIMIT:
+        raise ValueError(f"output drifts {fit.drift * 1e6:.1f} uV over the record, over {DRIFT_LIMIT * 1e6:.0f} uV, "
+                         f"so it has not settled")
+    if not fit.amplitude > 0:
+        raise ValueError("no ripple at the output")
+    return {"psr_db": 20 * math.log10(amplitude / fit.amplitude), "ripple_out_uv": fit.amplitude * 1e6,
+            "drift_uv": abs(fit.drift) * 1e6, "fit_residual_uv": fit.residual * 1e6}
 
 
 def offset(folder, start=12.5e-6, count=16):
@@ -69,9 +98,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--periods", type=int, help="tone or ripple periods in the record (thd and psr)")
     args = parser.parse_args(argv)
 
-    figures = BENCHES[args.bench](args.folder)
+    options = {}
+    if args.periods is not None:
+        if args.bench not in ("thd", "psr"):
+            parser.error("--periods is for thd and psr")
+        options["periods"] = args.periods
+    figures = BENCHES[args.bench](args.folder, **options)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")

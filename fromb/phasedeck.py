@@ -215,7 +215,7 @@ FROZEN_START = {
     "p2": ".nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}",
 }
 RUNNING_CLOCK = "vclk clk0 0 pulse(0 {vdd_dig} 0 1n 1n 249n 500n)"
-RUNNING_LOAD = "xload vdd 0 outp outn dsload"
+RUNNING_LOAD = "xload vdd 0 outp outn xdut.p1 xdut.p1b xdut.p2 xdut.p2b dsload"
 STATIC_LOAD = """vphs phs 0 {sample}
 vphsb phsb 0 {sample_b}
 vphr phr 0 {reset}
@@ -294,8 +294,17 @@ def phase_deck(root, header, netlist, folder, title, phase, state, internal, con
     open(path, "w").write(deck)
     figures = run(path, os.path.join(folder, f"{phase}.log"))
 
-    # the tied .op must be the transient's
-    worst, where = 0.0, None
+    worst, where = tie_error(figures, state, nodes, phase)
+    figures["tie_error_mv"] = worst * 1e3
+    figures["tie_error_node"] = where
+    return figures
+
+
+def tie_error(figures, state, nodes, phase):
+    """Largest difference between the tied .op and the transient over nodes; over TIE_LIMIT raises."""
+    if not nodes:
+        raise DeckError("no node to compare")
+    worst, where = -1.0, None
     for node in nodes:
         name = f"{key(node)}__op"
         if name not in figures:
@@ -303,8 +312,6 @@ def phase_deck(root, header, netlist, folder, title, phase, state, internal, con
         error = abs(figures[name] - state[node])
         if error > worst:
             worst, where = error, node
-    figures["tie_error_mv"] = worst * 1e3
-    figures["tie_error_node"] = where
     if worst > TIE_LIMIT:
         raise DeckError(f"{phase}: .op differs from the transient by {worst * 1e3:.1f} mV at {where}")
-    return figures
+    return worst, where

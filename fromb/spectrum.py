@@ -60,12 +60,13 @@ def alias_bin(index, count):
 
 
 def distortion(samples, periods, orders=9, sample_rate=None, frequency=None, above_nyquist="skip",
-               leakage_limit_dbc=-80.0):
+               leakage_limit_dbc=-80.0, wrap=None):
     """Fundamental, harmonics 2..orders and THD of a coherent record of periods tone periods.
 
     Harmonics above Nyquist are skipped, or with above_nyquist="fold" read at their alias bin.
     The bins beside the fundamental must stay leakage_limit_dbc below it, or the record is
-    taken as not coherent.
+    taken as not coherent. Where no bin beside it is free (a one-period record), wrap, the
+    sample one record after the first, must repeat the first within leakage_limit_dbc.
     """
     samples, periods = _record(samples, periods, sample_rate, frequency)
     if above_nyquist not in ("skip", "fold"):
@@ -94,9 +95,12 @@ def distortion(samples, periods, orders=9, sample_rate=None, frequency=None, abo
     # coherence check beside the fundamental
     neighbours = [index for index in (periods - 1, periods + 1)
                   if 0 < index <= count // 2 and index not in bins.values()]
-    if not neighbours:
-        raise SpectrumError("no free bin beside the fundamental, so coherence can't be checked")
-    leakage = 20 * math.log10(max(max(spectrum[neighbours]), 1e-300) / fundamental)
+    if neighbours:
+        leakage = 20 * math.log10(max(max(spectrum[neighbours]), 1e-300) / fundamental)
+    elif wrap is not None and math.isfinite(wrap):
+        leakage = 20 * math.log10(max(abs(wrap - samples[0]), 1e-300) / fundamental)
+    else:
+        raise SpectrumError("no free bin beside the fundamental and no wrap sample, so coherence can't be checked")
     if leakage > leakage_limit_dbc:
         raise SpectrumError(f"record is not coherent: bins beside the fundamental at {leakage:.1f} dBc "
                             f"(limit {leakage_limit_dbc:.1f})")
@@ -120,22 +124,103 @@ def bin_amplitude(samples, periods, sample_rate=None, frequency=None):
 
 def sample_each_period(time, values, start, period, count, offset=0.0):
     """values at start + offset + k period, k = 0..count-1, interpolated linearly on the time axis."""
+    if period <= 0 or count < 1 or int(count) != count:
+        raise SpectrumError("period must be positive and count a positive whole number")
+    return sample_at(time, values, start + offset + period * np.arange(int(count)))
+
+
+def sample_at(time, values, instants):
+    """values at each of instants, interpolated linearly on the time axis."""
     time = np.real(np.asarray(time)).astype(float)
     values = np.asarray(values)
     if np.iscomplexobj(values):
         raise SpectrumError("values are complex; sample a transient")
     values = values.astype(float)
+    instants = np.asarray(instants, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
         raise SpectrumError("time and values must be 1-D and of equal length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise SpectrumError("time or values hold nan or inf")
     if np.any(np.diff(time) < 0):
         raise SpectrumError("time axis runs backwards")
-    if period <= 0 or count < 1 or int(count) != count:
-        raise SpectrumError("period must be positive and count a positive whole number")
-
-    instants = start + offset + period * np.arange(int(count))
-    if instants[0] < time[0] or instants[-1] > time[-1]:
-        raise SpectrumError(f"sampling instants {instants[0]:.4g} to {instants[-1]:.4g} s fall outside the "
+    if instants.ndim != 1 or instants.size < 1 or not np.all(np.isfinite(instants)):
+        raise SpectrumError("instants must be a 1-D list of finite times")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise SpectrumError(f"sampling instants {instants.min():.4g} to {instants.max():.4g} s fall outside the "
                             f"waveform's {time[0]:.4g} to {time[-1]:.4g} s")
     return np.interp(instants, time, values)
+
+@dataclass
+class Ripple:
+    amplitude: float
+    phase: float
+    offset: float
+    drift: float
+    residual: float
+
+
+def ripple_fit(time, samples, frequency):
+    """Least-squares sine at a known frequency beside an offset and a linear drift.
+
+    drift is the fitted line's change over the record, and residual the rms of what the
+    fit leaves. The record must span one period of frequency or more.
+    """
+    time = np.asarray(time, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if time.ndim != 1 or time.shape != samples.shape or time.size < 8:
+        raise SpectrumError("time and samples must be 1-D records of equal length, 8 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(samples))):
+        raise SpectrumError("time or samples hold nan or inf")
+    if not frequency > 0:
+        raise SpectrumError(f"frequency must be positive, not {frequency}")
+    span = time[-1] - time[0]
+    if span * frequency < 1 - 1e-9:
+        raise SpectrumError(f"record of {span:.4g} s is shorter than one period of {frequency:g} Hz")
+
+    middle = 0.5 * (time[0] + time[-1])
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack((np.ones_like(time), (time - middle) / span, np.sin(phase), np.cos(phase)))
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    offset, drift, in_phase, quadrature = coefficients
+    residual = float(np.sqrt(np.mean((samples - basis @ coefficients) ** 2)))
+    return Ripple(float(math.hypot(in_phase, quadrature)), float(math.atan2(quadrature, in_phase)),
+                  float(offset), float(drift), residual)
+
+
+def falling_edges(time, line, start, period, count, level=None):
+    """The first falling crossing of level by line in each window [start + k period, start + (k + 1) period).
+
+    level defaults to the middle of the line's swing over the windows. Each window must hold
+    exactly one crossing, so a stopped or doubled clock fails.
+    """
+    time = np.real(np.asarray(time)).astype(float)
+    line = np.real(np.asarray(line)).astype(float)
+    if time.ndim != 1 or time.shape != line.shape or time.size < 2:
+        raise SpectrumError("time and line must be 1-D and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(line))):
+        raise SpectrumError("time or line hold nan or inf")
+    if period <= 0 or count < 1 or int(count) != count:
+        raise SpectrumError("period must be positive and count a positive whole number")
+    end = start + period * int(count)
+    if start < time[0] or end > time[-1]:
+        raise SpectrumError(f"windows {start:.4g} to {end:.4g} s fall outside the waveform's "
+                            f"{time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time >= start) & (time <= end)
+    if level is None:
+        level = 0.5 * (line[inside].min() + line[inside].max())
+
+    # crossings by linear interpolation
+    above = line >= level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (line[index] - level) / (line[index] - line[index + 1])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+
+    window = np.floor((crossings - start) / period).astype(int)
+    edges = np.empty(int(count))
+    for k in range(int(count)):
+        found = crossings[window == k]
+        if found.size != 1:
+            raise SpectrumError(f"window {k} from {start + k * period:.6g} s holds {found.size} falling "
+                                f"crossings of {level:.3g} V, not one")
+        edges[k] = found[0]
+    return edges

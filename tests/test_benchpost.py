@@ -8,15 +8,26 @@ from fromb import benchpost, design, spectrum, stepresponse
 from tests.test_rawfile import binary_plot
 
 PERIOD = benchpost.CLOCK_PERIOD
+# p1 rises at 5 ns and falls through its middle at 255 ns of each period
+SAMPLE_INSTANT = 255e-9
+GRID = np.array([1, 4, 6, 99, 101, 253, 257, 258, 262, 498]) * 1e-9
+P1 = np.array([0, 0, 1, 1, 1, 1, 0, 0, 0, 0]) * 3.3
 
 
-def held_output(path, time_end, differential, common=2.2):
-    """A transient whose differential output takes differential(t_sample) through each p1."""
+def held_output(path, time_end, differential, common=2.2, moved=0.2):
+    """A transient whose differential output holds differential(t_sample) only through the end of p1.
+
+    Early in p1 the output still settles (it reads minus the held value), and in p2 it moves
+    by moved, so that a reading taken at the wrong edge or in the wrong phase gives another figure.
+    """
     starts = np.arange(0.0, time_end, PERIOD)
-    time = np.sort(np.concatenate((starts + 1e-9, starts + 240e-9, starts + 252e-9, starts + 499e-9)))
-    held = differential(np.floor(time / PERIOD) * PERIOD + benchpost.SAMPLE_OFFSET)
-    table = np.column_stack((time, common + held / 2, common - held / 2))
-    path.write_bytes(binary_plot("Transient Analysis", table, ["time", "v(outp)", "v(outn)"]))
+    time = (starts[:, None] + GRID[None, :]).ravel()
+    line = np.tile(P1, starts.size)
+    held = differential(np.floor(time / PERIOD) * PERIOD + SAMPLE_INSTANT)
+    within = time - np.floor(time / PERIOD) * PERIOD
+    value = np.where(within < 100e-9, -held, np.where(within < 260e-9, held, held + moved))
+    table = np.column_stack((time, common + value / 2, common - value / 2, line))
+    path.write_bytes(binary_plot("Transient Analysis", table, ["time", "v(outp)", "v(outn)", "v(xdut.p1)"]))
 
 
 def test_offset_is_a_magnitude(tmp_path):
@@ -41,7 +52,7 @@ def test_f3db_of_the_design_response(tmp_path):
 
     # the first sample after the step carries one period of delay
     def output(t):
-        index = np.round((t - benchpost.SAMPLE_OFFSET) / PERIOD).astype(int) - step_index
+        index = np.round((t - SAMPLE_INSTANT) / PERIOD).astype(int) - step_index
         return 0.1 * np.where(index >= 1, response[np.clip(index - 1, 0, count - 1)], 0.0)
 
     held_output(tmp_path / "f3db.raw", 47e-6, output)
@@ -66,16 +77,17 @@ def test_thd_reads_a_planted_third(tmp_path, level_dbc):
         phase = 2 * math.pi * 25e3 * (t - 40e-6)
         return amplitude * np.sin(phase) + third * np.sin(3 * phase)
 
-    held_output(tmp_path / "thd.raw", 121e-6, output)
+    held_output(tmp_path / "thd.raw", 81e-6, output)
     figures = benchpost.thd(str(tmp_path))
     assert figures["thd_dbc"] == pytest.approx(level_dbc, abs=0.5)
     assert figures["fundamental_vpp"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["thd_spread_db"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_psr_scales_with_the_output_ripple(tmp_path):
     readings = []
     for ripple in (10e-6, 20e-6):
-        held_output(tmp_path / "psr.raw", 131e-6, lambda t: ripple * np.sin(2 * math.pi * 30e3 * t))
+        held_output(tmp_path / "psr.raw", 65e-6, lambda t: ripple * np.sin(2 * math.pi * 30e3 * t))
         readings.append(benchpost.psr(str(tmp_path))["psr_db"])
     assert readings[0] == pytest.approx(20 * math.log10(0.05 / 10e-6), abs=0.01)
     assert readings[0] - readings[1] == pytest.approx(20 * math.log10(2), abs=0.01)
@@ -90,3 +102,59 @@ def test_short_record_fails(tmp_path):
     held_output(tmp_path / "thd.raw", 60e-6, lambda t: np.sin(2 * math.pi * 25e3 * t))
     with pytest.raises(spectrum.SpectrumError):
         benchpost.thd(str(tmp_path))
+
+
+def test_offset_is_read_in_p1_not_p2(tmp_path):
+    held_output(tmp_path / "offset.raw", 21e-6, lambda t: np.full_like(t, 0.004), moved=0.05)
+    assert benchpost.offset(str(tmp_path))["offset_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_thd_spread_sees_an_output_still_moving(tmp_path):
+    amplitude = 0.5
+
+    def output(t):
+        return amplitude * np.sin(2 * math.pi * 25e3 * (t - 40e-6))
+
+    held_output(tmp_path / "thd.raw", 81e-6, output)
+    settled = benchpost.thd(str(tmp_path))
+    # a sampling window that reaches back into the settling part of p1
+    grid = GRID.copy()
+    try:
+        GRID[3:5] = [219e-9, 221e-9]
+        held_output(tmp_path / "thd.raw", 81e-6, output)
+        unsettled = benchpost.thd(str(tmp_path))
+    finally:
+        GRID[:] = grid
+    assert settled["thd_spread_db"] == pytest.approx(0.0, abs=1e-6)
+    assert unsettled["thd_spread_db"] > 10
+
+
+def test_psr_is_the_ripple_beside_an_offset_and_a_slow_drift(tmp_path):
+    ripple = 20e-6
+
+    def output(t):
+        return 3e-3 + 10e-6 * (t - 30e-6) / 34e-6 + ripple * np.sin(2 * math.pi * 30e3 * t + 0.4)
+
+    held_output(tmp_path / "psr.raw", 65e-6, output)
+    figures = benchpost.psr(str(tmp_path))
+    assert figures["ripple_out_uv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["drift_uv"] == pytest.approx(10.0 * 33.5 / 34, rel=1e-3)
+
+
+def test_psr_refuses_an_output_still_settling(tmp_path):
+    held_output(tmp_path / "psr.raw", 65e-6,
+                lambda t: 20e-6 * np.sin(2 * math.pi * 30e3 * t) + 1e-3 * np.exp(-(t - 30e-6) / 10e-6))
+    with pytest.raises(ValueError, match="drifts"):
+        benchpost.psr(str(tmp_path))
+
+
+def test_stopped_clock_fails(tmp_path):
+    held_output(tmp_path / "offset.raw", 21e-6, lambda t: np.full_like(t, 0.004))
+    plot_path = tmp_path / "offset.raw"
+    starts = np.arange(0.0, 21e-6, PERIOD)
+    time = (starts[:, None] + GRID[None, :]).ravel()
+    line = np.where(time > 15e-6, 3.3, np.tile(P1, starts.size))
+    table = np.column_stack((time, np.full_like(time, 2.202), np.full_like(time, 2.198), line))
+    plot_path.write_bytes(binary_plot("Transient Analysis", table, ["time", "v(outp)", "v(outn)", "v(xdut.p1)"]))
+    with pytest.raises(spectrum.SpectrumError, match="crossings"):
+        benchpost.offset(str(tmp_path))

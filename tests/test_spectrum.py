@@ -169,3 +169,54 @@ def test_sample_each_period_rejects_bad_input():
         spectrum.sample_each_period(time, np.where(time > 5e-6, math.nan, values), start=0, period=1e-6, count=3)
     with pytest.raises(SpectrumError, match="complex"):
         spectrum.sample_each_period(time, values + 1j, start=0, period=1e-6, count=3)
+
+
+def test_ripple_fit_finds_a_known_ripple_beside_an_offset_and_a_drift():
+    time = 30e-6 + 0.5e-6 * np.arange(68)
+    samples = 0.01 - 40e-6 * (time - time[0]) / (time[-1] - time[0]) + 25e-6 * np.cos(2 * np.pi * 30e3 * time - 1.0)
+    fit = spectrum.ripple_fit(time, samples, 30e3)
+    assert fit.amplitude == pytest.approx(25e-6, rel=1e-6)
+    assert fit.drift == pytest.approx(-40e-6, rel=1e-6)
+    assert fit.offset == pytest.approx(0.01 - 20e-6, rel=1e-6)
+    assert fit.residual < 1e-12
+
+
+def test_ripple_fit_at_the_wrong_frequency_reads_less():
+    time = 0.5e-6 * np.arange(68)
+    samples = 25e-6 * np.sin(2 * np.pi * 30e3 * time)
+    assert spectrum.ripple_fit(time, samples, 60e3).amplitude < 0.5 * 25e-6
+
+
+def test_ripple_fit_needs_a_whole_period():
+    time = 0.5e-6 * np.arange(60)
+    with pytest.raises(spectrum.SpectrumError, match="shorter"):
+        spectrum.ripple_fit(time, np.sin(2 * np.pi * 30e3 * time), 30e3)
+
+
+def test_one_period_record_needs_its_wrap_sample():
+    phase = 2 * np.pi * np.arange(81) / 80
+    samples = 0.5 * np.sin(phase) + 0.0005 * np.sin(3 * phase)
+    with pytest.raises(spectrum.SpectrumError, match="wrap"):
+        spectrum.distortion(samples[:-1], 1)
+    assert spectrum.thd_dbc(samples[:-1], 1, wrap=samples[-1]) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_one_period_record_that_drifts_is_refused():
+    phase = 2 * np.pi * np.arange(81) / 80
+    samples = 0.5 * np.sin(phase) + 1e-3 * np.exp(-np.arange(81) / 20)
+    with pytest.raises(spectrum.SpectrumError, match="not coherent"):
+        spectrum.distortion(samples[:-1], 1, wrap=samples[-1])
+
+
+def test_falling_edges_in_each_window():
+    time = np.array([0, 100, 102, 400, 500, 600, 602, 900, 1000]) * 1e-9
+    line = np.array([1, 1, 0, 0, 1, 1, 0, 0, 1]) * 3.0
+    edges = spectrum.falling_edges(time, line, 0.0, 500e-9, 2)
+    assert edges == pytest.approx([101e-9, 601e-9], abs=1e-15)
+
+
+def test_falling_edges_refuse_a_missing_edge():
+    time = np.array([0, 100, 102, 400, 500, 600, 602, 900, 1000]) * 1e-9
+    line = np.array([1, 1, 0, 0, 0, 0, 0, 0, 1]) * 3.0
+    with pytest.raises(spectrum.SpectrumError, match="window 1"):
+        spectrum.falling_edges(time, line, 0.0, 500e-9, 2)
