@@ -5,31 +5,29 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from fromb import phasedeck  # noqa: E402
+from fromb import loopgain, phasedeck, rawfile  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOOPS = ("dm", "cm")
 
 
-def loop_control(ota, loop, plot):
-    """Voltage and then current injection at the loop's break, combined by Middlebrook's rule.
+def loop_control(ota, loop, path):
+    """Voltage and then current injection at the loop's break, each .ac written to path with its suffix.
 
     The break sits at gates that load it as much as the node behind it, so neither
-    injection alone is accurate. plot is the number of the first of the two .ac plots.
+    injection alone is accurate; they are combined by Middlebrook's rule afterwards.
     """
     nets = phasedeck.OTA_NETS[ota]
-    prefix = f"{loop}_{ota[1:]}"
     base = f"@{{kind}}.xdut.{ota}.{{name}}"
     if loop == "dm":
         voltages, currents = ("vdmp", "vdmn"), ("idmp", "idmn")
-        forward = f"(v(xdut.{ota}.inp_g)-v(xdut.{ota}.inn_g))"
-        back = f"(v({nets['inp']})-v({nets['inn']}))"
-        returned = f"(i(v.xdut.{ota}.vdmp)-i(v.xdut.{ota}.vdmn))"
+        probes = {"forward_p": f"v(xdut.{ota}.inp_g)", "forward_n": f"v(xdut.{ota}.inn_g)",
+                  "back_p": f"v({nets['inp']})", "back_n": f"v({nets['inn']})"}
+        returns = {"returned_p": f"i(v.xdut.{ota}.vdmp)", "returned_n": f"i(v.xdut.{ota}.vdmn)"}
     else:
         voltages, currents = ("vcmp",), ("icmp",)
-        forward = f"v(xdut.{ota}.cmfb_g)"
-        back = f"v(xdut.{ota}.cmfb)"
-        returned = f"i(v.xdut.{ota}.vcmp)"
+        probes = {"forward": f"v(xdut.{ota}.cmfb_g)", "back": f"v(xdut.{ota}.cmfb)"}
+        returns = {"returned": f"i(v.xdut.{ota}.vcmp)"}
 
     def drive(names, kind, magnitude):
         lines = []
@@ -39,21 +37,28 @@ def loop_control(ota, loop, plot):
             lines.append(f"alter {target}[acphase] = {180 if index else 0}")
         return lines
 
-    return (drive(voltages, "v", 1) + [
-        "ac dec 40 100 2g",
-        f"let tv = -{back}/{forward}",
-    ] + drive(voltages, "v", 0) + drive(currents, "i", 1) + [
-        "ac dec 40 100 2g",
-        f"let ti = {returned}/({len(currents)}-{returned})",
-        f"let t = (ac{plot}.tv*ti-1)/(ac{plot}.tv+ti+2)",
-        "let t_db = db(t)",
-        "let t_deg = 180 / pi * cph(t)",
-        f"meas ac {prefix}_lf_db find t_db at=1k",
-        f"meas ac {prefix}_ugf when t_db=0 fall=1",
-        f"meas ac {prefix}_phase find t_deg when t_db=0 fall=1",
-        f"let {prefix}_pm = 180 + {prefix}_phase",
-        f'echo "{prefix}_pm = $&{prefix}_pm"',
-    ] + drive(currents, "i", 0))
+    def record(vectors, suffix):
+        return ([f"let {name} = {expression}" for name, expression in vectors.items()]
+                + [f"write {path}_{suffix}.raw {' '.join(vectors)}"])
+
+    return (drive(voltages, "v", 1) + ["ac dec 40 100 2g"] + record(probes, "v") + drive(voltages, "v", 0)
+            + drive(currents, "i", 1) + ["ac dec 40 100 2g"] + record(returns, "i") + drive(currents, "i", 0))
+
+
+def loop_margin(loop, path):
+    """Middlebrook's loop gain of one break from its two written .ac runs, and its margin."""
+    voltage = rawfile.read_plot(f"{path}_v.raw")
+    current = rawfile.read_plot(f"{path}_i.raw")
+    if loop == "dm":
+        forward = loopgain.differential(voltage["forward_p"], voltage["forward_n"])
+        back = loopgain.differential(voltage["back_p"], voltage["back_n"])
+        returned = loopgain.differential(current["returned_p"], current["returned_n"])
+        injected = 2
+    else:
+        forward, back, returned, injected = voltage["forward"], voltage["back"], current["returned"], 1
+    loop_gain = loopgain.middlebrook(loopgain.voltage_ratio(forward, back),
+                                     loopgain.current_ratio(returned, injected))
+    return loopgain.margin(voltage["frequency"], loop_gain)
 
 
 def main():
@@ -62,26 +67,22 @@ def main():
 
     lines = []
     for phase in ("p1", "p2"):
-        control = []
-        plot = 1
+        control = ["set filetype=binary"]
+        paths = {}
         for ota in phasedeck.OTAS:
             for loop in LOOPS:
-                control += loop_control(ota, loop, plot)
-                plot += 2
+                paths[ota, loop] = os.path.join(folder, f"loop_{phase}_{loop}_{ota[1:]}")
+                control += loop_control(ota, loop, paths[ota, loop])
         figures = phasedeck.phase_deck(ROOT, header, netlist, folder, "fromb stability", phase,
                                        state[phase], internal, control)
         lines.append(f"tie_error_mv = {figures['tie_error_mv']:.3f}")
-        for ota in phasedeck.OTAS:
-            for loop in LOOPS:
-                prefix = f"{loop}_{ota[1:]}"
-                for name in (f"{prefix}_pm", f"{prefix}_ugf", f"{prefix}_lf_db"):
-                    if name not in figures:
-                        raise phasedeck.DeckError(f"{phase}: no {name} from the .ac")
-                pm = figures[f"{prefix}_pm"]
-                lines.append(f"{loop}_pm_deg = {pm:.2f}")
-                lines.append(f"{prefix}_{phase}_pm_deg = {pm:.2f}")
-                lines.append(f"{prefix}_{phase}_ugf_mhz = {figures[f'{prefix}_ugf'] / 1e6:.3f}")
-                lines.append(f"{prefix}_{phase}_lf_db = {figures[f'{prefix}_lf_db']:.2f}")
+        for (ota, loop), path in paths.items():
+            prefix = f"{loop}_{ota[1:]}"
+            margin = loop_margin(loop, path)
+            lines.append(f"{loop}_pm_deg = {margin.phase_margin_deg:.2f}")
+            lines.append(f"{prefix}_{phase}_pm_deg = {margin.phase_margin_deg:.2f}")
+            lines.append(f"{prefix}_{phase}_ugf_mhz = {margin.crossover_hz / 1e6:.3f}")
+            lines.append(f"{prefix}_{phase}_lf_db = {margin.low_frequency_db:.2f}")
     print("\n".join(lines))
     return 0
 
@@ -89,6 +90,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except phasedeck.DeckError as error:
+    except (phasedeck.DeckError, loopgain.LoopGainError, rawfile.RawFileError) as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)
