@@ -56,23 +56,21 @@ class Ratios:
         v1 = vout * (z - 1 + self.d) / self.b
         return vout, v1
 
-    def branch_transfers(self, fs=FS):
-        """Transfer from a voltage sampled by each branch to Vout, as callables of z.
+    def source_transfers(self):
+        """Transfer to Vout of a sequence sampled into each integrator, and of the output's own noise.
 
-        The input and output-feedback branches of integrator 1 inject through a1 and a2,
-        the coupling and damping branches of integrator 2 through b and d.
+        A charge (in volts on the integrating capacitor) sampled into integrator 1 reaches
+        the output through b / D, one sampled into integrator 2 through (z - 1) / D, and
+        noise on the output itself, which the feedback and damping branches sample and
+        cancel, through (z - 1)^2 / D.
         """
-        def integrator1(weight):
-            return lambda z: weight * self.b / np.polyval(self.denominator(), z)
-
-        def integrator2(weight):
-            return lambda z: weight * (z - 1) / np.polyval(self.denominator(), z)
+        def transfer(numerator):
+            return lambda z: numerator(z) / np.polyval(self.denominator(), z)
 
         return {
-            "int1_input": integrator1(self.a1),
-            "int1_feedback": integrator1(self.a2),
-            "int2_coupling": integrator2(self.b),
-            "int2_damping": integrator2(self.d),
+            "int1": transfer(lambda z: self.b * np.ones_like(z)),
+            "int2": transfer(lambda z: z - 1),
+            "output": transfer(lambda z: (z - 1) ** 2),
         }
 
 

@@ -1,9 +1,11 @@
 """Output noise estimate of the clocked filter from .noise runs.
 
-ngspice has no periodic noise analysis, so every figure here is an estimate: the
-hold-phase .noise density integrated in band, plus the noise that each switched
-branch samples onto its capacitor, white after sampling and shaped by that branch's
-transfer to the output.
+ngspice has no periodic noise analysis, so every figure here is an estimate. Each
+source is a voltage that the filter samples once a period in some phase: the
+ratio-weighted sum of an integrator's branch voltages, or the output itself. Its
+.noise density in that phase's frozen network is kept as it is below fs/2, what lies
+above fs/2 is folded white into the band, and the sampled sequence reaches the output
+through its own transfer, so that noise shared by two branches adds in amplitude.
 """
 
 from dataclasses import dataclass, field
@@ -20,9 +22,9 @@ class NoiseError(ValueError):
 
 
 @dataclass
-class Branch:
+class Source:
     name: str
-    variances: list
+    phases: list
     transfer: object
 
 
@@ -31,7 +33,7 @@ class NoiseEstimate:
     terms_uvrms: dict
     total_uvrms: float
     band_hz: tuple
-    label: str = "estimate from .noise (hold phase in band plus sampled branch terms)"
+    label: str = "estimate from .noise (sampled sources in band with what lies above fs/2 folded)"
     variances: dict = field(default_factory=dict)
 
     def figures(self, prefix="noise"):
@@ -124,55 +126,111 @@ def sampled_variance(frequency, density, unit="V/rtHz", tail_limit=0.01):
     return total
 
 
-def sampled_term(variance, transfer, sample_rate=2e6, f_low=10.0, f_high=100e3, points=20001):
-    """Output variance in V^2 from noise of variance V^2 sampled at sample_rate.
+def sampled_density(frequency, density, grid, sample_rate=2e6, band_top=None, unit="V/rtHz"):
+    """Density in V^2/Hz on grid (within 0..fs/2) of a voltage sampled at sample_rate.
 
-    After sampling the noise is white with a one-sided density variance / (fs/2); it reaches
-    the output through transfer(z), evaluated on the unit circle over [f_low, f_high].
+    The density below fs/2 is kept as it is, and the variance between fs/2 and band_top
+    (the sweep's end by default) is folded white into 0..fs/2.
     """
-    if not math.isfinite(variance) or variance < 0:
-        raise NoiseError(f"sampled variance {variance} is not usable")
+    frequency, power = _density(frequency, density, unit)
+    grid = np.asarray(grid, dtype=float)
+    nyquist = sample_rate / 2
+    band_top = frequency[-1] if band_top is None else band_top
+    if grid.ndim != 1 or grid.size < 2 or grid[0] < frequency[0] or grid[-1] > nyquist:
+        raise NoiseError(f"grid must lie within the sweep from {frequency[0]:g} Hz and below fs/2")
+    if not nyquist < band_top <= frequency[-1] * (1 + 1e-9):
+        raise NoiseError(f"the sweep must reach past fs/2 to {band_top:g} Hz, not stop at {frequency[-1]:g} Hz")
+    in_band = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+    folded = integrate_density(frequency, power, "V2/Hz", nyquist, band_top) / nyquist
+    return in_band + folded
+
+
+def source_variance(source, sample_rate=2e6, f_low=10.0, f_high=100e3, band_top=None, points=20001,
+                    unit="V/rtHz"):
+    """Output variance in V^2 over [f_low, f_high] of one source, summed over the phases it is sampled in."""
+    if not isinstance(source, Source):
+        raise NoiseError("sources must be Source entries")
     if not 0 < f_low < f_high <= sample_rate / 2:
         raise NoiseError(f"band {f_low:g} to {f_high:g} Hz must lie within 0 to fs/2")
-    if not callable(transfer):
-        raise NoiseError("transfer must be a callable of z")
+    if not callable(source.transfer):
+        raise NoiseError(f"source {source.name}: transfer must be a callable of z")
+    if not source.phases:
+        raise NoiseError(f"source {source.name} is sampled in no phase")
 
-    frequency = np.linspace(f_low, f_high, points)
-    z = np.exp(2j * np.pi * frequency / sample_rate)
+    grid = np.linspace(f_low, f_high, points)
+    z = np.exp(2j * np.pi * grid / sample_rate)
     try:
-        gain = np.asarray(transfer(z), dtype=complex)
+        gain = np.asarray(source.transfer(z), dtype=complex)
         if gain.shape != z.shape:
             raise ValueError
     except (TypeError, ValueError):
-        gain = np.array([complex(transfer(point)) for point in z])
+        gain = np.array([complex(source.transfer(point)) for point in z])
     if not np.all(np.isfinite(gain)):
-        raise NoiseError("transfer is not finite on the band")
+        raise NoiseError(f"source {source.name}: transfer is not finite on the band")
 
-    shaped = variance / (sample_rate / 2) * np.abs(gain) ** 2
-    step = frequency[1] - frequency[0]
+    density = np.zeros_like(grid)
+    for entry in source.phases:
+        try:
+            frequency, values = entry
+        except (TypeError, ValueError):
+            raise NoiseError(f"source {source.name}: each phase is a (frequency, density) pair") from None
+        density += sampled_density(frequency, values, grid, sample_rate, band_top, unit)
+    shaped = np.abs(gain) ** 2 * density
+    step = grid[1] - grid[0]
     return float(step * (shaped.sum() - 0.5 * (shaped[0] + shaped[-1])))
 
 
-def estimate(hold_frequency, hold_density, branches, unit="V/rtHz", sample_rate=2e6, f_low=10.0, f_high=100e3):
-    """Total output noise in uVrms, with each term, all estimates.
-
-    branches is a list of Branch: a name, the variances sampled onto that branch in each
-    phase (V^2, summed) and its transfer(z) to the differential output.
-    """
-    variances = {"hold": integrate_density(hold_frequency, hold_density, unit, f_low, f_high)}
-    for branch in branches:
-        if not isinstance(branch, Branch):
-            raise NoiseError("branches must be Branch entries")
-        if branch.name in variances:
-            raise NoiseError(f"branch name {branch.name!r} is used twice")
-        phases = list(branch.variances)
-        if not phases:
-            raise NoiseError(f"branch {branch.name} has no sampled variance")
-        for value in phases:
-            if value is None or not math.isfinite(value) or value < 0:
-                raise NoiseError(f"branch {branch.name}: sampled variance {value} is not usable")
-        variances[branch.name] = sampled_term(sum(phases), branch.transfer, sample_rate, f_low, f_high)
+def estimate(sources, sample_rate=2e6, f_low=10.0, f_high=100e3, band_top=None, unit="V/rtHz"):
+    """Total output noise in uVrms, with each source's term, all estimates."""
+    variances = {}
+    for source in sources:
+        if not isinstance(source, Source):
+            raise NoiseError("sources must be Source entries")
+        if source.name in variances:
+            raise NoiseError(f"source name {source.name!r} is used twice")
+        variances[source.name] = source_variance(source, sample_rate, f_low, f_high, band_top, unit=unit)
+    if not variances:
+        raise NoiseError("no noise source")
 
     terms = {name: math.sqrt(value) * 1e6 for name, value in variances.items()}
     total = math.sqrt(sum(variances.values())) * 1e6
     return NoiseEstimate(terms, total, (f_low, f_high), variances=variances)
+
+
+def probe_expression(terms):
+    """A behavioural-source expression for the weighted sum of differential voltages.
+
+    terms is a list of (weight, plus, minus) with node names; the noise of one probe
+    keeps every correlation between its terms.
+    """
+    if not terms:
+        raise NoiseError("a probe needs one term or more")
+    parts = []
+    for weight, plus, minus in terms:
+        if not math.isfinite(weight) or weight == 0:
+            raise NoiseError(f"probe weight {weight} is not usable")
+        parts.append(f"({weight:.9g})*(v({plus})-v({minus}))")
+    return " + ".join(parts)
+
+
+def check_floor(frequency, density, band_top, sweep_top, spread):
+    """Refuse a sweep that stops short of sweep_top, or whose density above band_top is no flat floor.
+
+    Above band_top the terminal density of a gate capacitor is its own series-resistance
+    noise, which the stored charge does not see, so the band may stop there only if what
+    lies beyond is such a floor (it falls by at most spread times).
+    """
+    frequency = np.real(np.asarray(frequency)).astype(float)
+    density = np.real(np.asarray(density)).astype(float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise NoiseError("frequency and density must be 1-D and of equal length")
+    if frequency[-1] < sweep_top * 0.99:
+        raise NoiseError(f"the sweep stops at {frequency[-1]:g} Hz, short of {sweep_top:g} Hz")
+    floor = density[frequency >= band_top]
+    if floor.size < 2:
+        raise NoiseError(f"fewer than two points above {band_top:g} Hz")
+    if not np.all(floor > 0):
+        raise NoiseError(f"density above {band_top:g} Hz is not positive")
+    if floor.max() > spread * floor.min():
+        raise NoiseError(f"the density above {band_top:g} Hz falls by {floor.max() / floor.min():.2f} times, "
+                         f"so it is no floor")

@@ -57,16 +57,20 @@ def test_a_halved_branch_misses_the_tolerance():
     assert abs(design.f3db(halved.ratios())[0] / 100e3 - 1) > design.TOLERANCE
 
 
-def test_branch_transfers_give_the_filter():
-    units = design.Units(39, 7, 7, 16, 7, 7)
-    ratios = units.ratios()
-    transfers = ratios.branch_transfers()
+def test_source_transfers_give_the_filter_and_its_nulls():
+    ratios = design.Units(39, 7, 7, 16, 7, 7).ratios()
+    transfers = ratios.source_transfers()
     z = np.exp(2j * np.pi * np.array([1e3, 80e3]) / design.FS)
     vout, _ = ratios.response(np.array([1e3, 80e3]))
-    assert np.allclose(np.abs(transfers["int1_input"](z)), np.abs(vout))
 
-    # the damping branch is a high-pass from integrator 2: zero gain at DC
-    assert abs(transfers["int2_damping"](1.0 + 0j)) == pytest.approx(0.0, abs=1e-12)
+    # an input sampled by a1 is a charge a1 Vin into integrator 1
+    assert np.allclose(np.abs(ratios.a1 * transfers["int1"](z)), np.abs(vout))
+    # a charge into integrator 1 reaches the output at 1 / a2 at DC
+    assert abs(transfers["int1"](1.0 + 0j)) == pytest.approx(1 / ratios.a2, rel=1e-12)
+    # integrator 1's loop nulls at DC what enters integrator 2 or sits on the output
+    assert abs(transfers["int2"](1.0 + 0j)) == pytest.approx(0.0, abs=1e-12)
+    assert abs(transfers["output"](1.0 + 0j)) == pytest.approx(0.0, abs=1e-12)
+    assert abs(transfers["output"](-1.0 + 0j)) > 1
 
 
 def fingers(cell, device):
