@@ -7,6 +7,7 @@ vinp inp0 0 pwl(0 2.2 {tstep} 2.2 {tstep+1n} 2.25)
 vinn inn0 0 pwl(0 2.2 {tstep} 2.2 {tstep+1n} 2.15)
 
 .include benches/filter.spice
+.include benches/start.spice
 
 .control
 set filetype=binary

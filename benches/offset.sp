@@ -5,6 +5,7 @@ vinp inp0 0 2.2
 vinn inn0 0 2.2
 
 .include benches/filter.spice
+.include benches/start.spice
 
 .control
 set filetype=binary

@@ -5,6 +5,7 @@ vinp inp0 0 sin(2.2 0.25 25k)
 vinn inn0 0 sin(2.2 -0.25 25k)
 
 .include benches/filter.spice
+.include benches/start.spice
 
 .control
 save i(vdd) i(vdig)

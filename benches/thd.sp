@@ -7,6 +7,7 @@ vinp inp0 0 sin(2.2 {amp/4} 25k)
 vinn inn0 0 sin(2.2 {-amp/4} 25k)
 
 .include benches/filter.spice
+.include benches/start.spice
 
 .control
 set filetype=binary

@@ -202,14 +202,6 @@ xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad_probe
 .end
 """
 
-# the clock generator's phase latch and the references need a start at fast, and the summing
-# and CMFB nodes float at dc, so they and the OTA outputs start near their working levels
-RUNNING_START = """.nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}
-.nodeset v(xdut.vcmo)={vdd*2/3} v(xdut.vcmi)={vdd*5/33} v(xdut.xref.fo1)={vdd*2/3}
-+ v(xdut.xref.fo2)={vdd*2/3} v(xdut.xref.fo3)={vdd*2/3} v(xdut.vbn)=0.73 v(xdut.vbp)={vdd-0.87}
-.ic v(xdut.sum1p)=0.5 v(xdut.sum1n)=0.5 v(xdut.sum2p)=0.5 v(xdut.sum2n)=0.5
-.ic v(xdut.xota1.cmfb)=0.72 v(xdut.xota2.cmfb)=0.72
-.ic v(xdut.v1p)={vdd*2/3} v(xdut.v1n)={vdd*2/3} v(outp)={vdd*2/3} v(outn)={vdd*2/3}"""
 FROZEN_START = {
     "p1": ".nodeset v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p2)=0 v(xdut.p2d)=0",
     "p2": ".nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}",
@@ -226,6 +218,12 @@ xloadp outp lgp phs phsb phr phrb lcm lbot vdd 0 dsside
 xloadn outn lgn phs phsb phr phrb lcm lbot vdd 0 dsside"""
 
 
+def running_start(root):
+    """The start that every transient bench of the running filter uses."""
+    with open(os.path.join(root, "benches", "start.spice")) as handle:
+        return handle.read().strip()
+
+
 def transient_state(root, header, netlist, folder, title, settle=20e-6):
     """Node values at the ends of p1 and p2 of the running filter."""
     text = open(netlist).read()
@@ -239,7 +237,7 @@ def transient_state(root, header, netlist, folder, title, settle=20e-6):
         control.append(f"meas tran {key(node)}__p2 find v({node}) at={t_p2:.9g}")
     deck = TOP.format(title=title + " transient", header=header, netlist=netlist, root=root, ota=ota,
                       filter=probe_filter(root, {o: "" for o in OTAS}), clock=RUNNING_CLOCK,
-                      load=RUNNING_LOAD, extra="", start=RUNNING_START, control="\n".join(control))
+                      load=RUNNING_LOAD, extra="", start=running_start(root), control="\n".join(control))
     path = os.path.join(folder, "transient.sp")
     open(path, "w").write(deck)
     figures = run(path, os.path.join(folder, "transient.log"))
