@@ -91,7 +91,44 @@ def offset(folder, start=12.5e-6, count=16):
     return {"offset_mv": abs(samples.mean()) * 1e3, "offset_drift_mv": drift * 1e3}
 
 
-BENCHES = {"f3db": f3db, "thd": thd, "psr": psr, "offset": offset}
+def powerup(folder, ramp_end=1e-6, start=2e-6, stop=120e-6, common_band=10e-3, differential_band=2e-3,
+            final_count=20):
+    """Time from the ramp's end until the output common mode and differential output stay near final."""
+    plot = rawfile.read_plot(os.path.join(folder, "powerup.raw"), "tran")
+    time, line = plot["time"], plot[SAMPLING_LINE]
+    count = int(round((stop - start) / CLOCK_PERIOD))
+    instants = sampling_instants(time, line, start, count)
+    return settling(instants, spectrum.sample_at(time, plot["v(outp)"], instants),
+                    spectrum.sample_at(time, plot["v(outn)"], instants), ramp_end, common_band,
+                    differential_band, final_count)
+
+
+def settling(instants, positive, negative, ramp_end, common_band, differential_band, final_count):
+    """Settling of sampled outputs into bands about their final values, the mean of the last final_count.
+
+    The last final_count samples must lie within half of each band, or the outputs are
+    still moving and the run is void.
+    """
+    common = 0.5 * (np.asarray(positive) + np.asarray(negative))
+    differential = np.asarray(positive) - np.asarray(negative)
+    if common.size < 2 * final_count:
+        raise ValueError(f"{common.size} samples are too few to settle and hold {final_count}")
+    outside = np.zeros(common.size, dtype=bool)
+    for values, band, name in ((common, common_band, "common mode"),
+                               (differential, differential_band, "differential output")):
+        final = values[-final_count:].mean()
+        if np.ptp(values[-final_count:]) > band / 2:
+            raise ValueError(f"{name} still moves {np.ptp(values[-final_count:]) * 1e3:.2f} mV over the last "
+                             f"{final_count} samples")
+        outside |= np.abs(values - final) > band
+    last = np.nonzero(outside)[0]
+    settled = instants[last[-1] + 1] if last.size else instants[0]
+    return {"powerup_us": max(settled - ramp_end, 0.0) * 1e6,
+            "final_common_v": common[-final_count:].mean(),
+            "final_differential_mv": abs(differential[-final_count:].mean()) * 1e3}
+
+
+BENCHES = {"f3db": f3db, "thd": thd, "psr": psr, "offset": offset, "powerup": powerup}
 
 
 def main(argv=None):

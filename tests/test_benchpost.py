@@ -158,3 +158,29 @@ def test_stopped_clock_fails(tmp_path):
     plot_path.write_bytes(binary_plot("Transient Analysis", table, ["time", "v(outp)", "v(outn)", "v(xdut.p1)"]))
     with pytest.raises(spectrum.SpectrumError, match="crossings"):
         benchpost.offset(str(tmp_path))
+
+
+def test_settling_is_the_last_exit_from_either_band():
+    instants = 2e-6 + PERIOD * np.arange(236)
+    common = 2.2 + 0.3 * np.exp(-(instants - 1e-6) / 8e-6)
+    differential = 0.05 * np.exp(-(instants - 1e-6) / 12e-6)
+    figures = benchpost.settling(instants, common + differential / 2, common - differential / 2,
+                                 1e-6, 10e-3, 2e-3, 20)
+    # the differential output leaves its 2 mV band last, at 12 us ln(25) after the ramp
+    expected = 12e-6 * math.log(0.05 / 2e-3)
+    assert figures["powerup_us"] * 1e-6 == pytest.approx(expected, abs=PERIOD)
+    assert figures["final_common_v"] == pytest.approx(2.2, abs=1e-4)
+
+    # and in the other order, the common mode last
+    common = 2.2 + 0.3 * np.exp(-(instants - 1e-6) / 15e-6)
+    differential = 0.05 * np.exp(-(instants - 1e-6) / 5e-6)
+    figures = benchpost.settling(instants, common + differential / 2, common - differential / 2,
+                                 1e-6, 10e-3, 2e-3, 20)
+    assert figures["powerup_us"] * 1e-6 == pytest.approx(15e-6 * math.log(0.3 / 10e-3), abs=PERIOD)
+
+
+def test_settling_refuses_outputs_still_moving():
+    instants = 2e-6 + PERIOD * np.arange(236)
+    common = 2.2 + 0.3 * np.exp(-(instants - 1e-6) / 60e-6)
+    with pytest.raises(ValueError, match="still moves"):
+        benchpost.settling(instants, common, common, 1e-6, 10e-3, 2e-3, 20)
