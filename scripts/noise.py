@@ -5,7 +5,8 @@ a period: the ratio-weighted sum of each integrator's branch voltages in p1 and 
 whose charge it integrates, and the output, which the converter and the feedback and
 damping branches sample at the end of p1. Each is probed in its phase's frozen network,
 so that noise that two branches share adds in amplitude, and reaches the output through
-its own transfer.
+its own transfer. The output is probed where the converter stores it, on its sampling
+capacitors.
 """
 
 import os
@@ -25,6 +26,7 @@ FLOOR_SPREAD = 2.5
 # channel-to-substrate capacitance of a sampling capacitor's 0.5 V plate, as a share of its
 # gate capacitance; the plate is charged to vcmi in p1 and dumped into the summing node in p2
 PLATE_SHARE = 0.23
+SAMPLED_OUTPUT = ("lgp", "lgn")
 CORES = {"int1": ("xcore1", "xdut.sum1p", "xdut.sum1n"), "int2": ("xcore2", "xdut.sum2p", "xdut.sum2n")}
 
 
@@ -36,7 +38,9 @@ def probe_terms(integrator, phase, ratios):
     """(weight, plus, minus) terms of one integrator's sampled charge in phase, in volts on its capacitor.
 
     In p1 the feedback or damping branch tracks the output, whose own noise the output
-    source carries, so the probe takes that branch's voltage less the tracked output.
+    source carries, so the probe takes that branch's voltage less the output as the
+    converter samples it. The converter's own sampling noise is thereby counted once more
+    through the loop, which makes the estimate pessimistic.
     """
     core, sum_p, sum_n = CORES[integrator]
     sampling, tracking = (ratios.a1, ratios.a2) if integrator == "int1" else (ratios.b, ratios.d)
@@ -46,7 +50,7 @@ def probe_terms(integrator, phase, ratios):
         gate_n, bottom_n = cap(core, branch, "n")
         terms += [(weight, gate_p, bottom_p), (-weight, gate_n, bottom_n)]
     if phase == "p1":
-        terms.append((tracking, "outp", "outn"))
+        terms.append((tracking, SAMPLED_OUTPUT[0], SAMPLED_OUTPUT[1]))
     else:
         terms.append((-PLATE_SHARE * (sampling + tracking), sum_p, sum_n))
     return terms
@@ -65,7 +69,7 @@ def noise_control(folder, phase):
     control, files = ["set filetype=binary"], {}
     outputs = {f"{integrator}": f"v(probe_{integrator}_{phase})" for integrator in CORES}
     if phase == "p1":
-        outputs["output"] = "v(outp,outn)"
+        outputs["output"] = "v({},{})".format(*SAMPLED_OUTPUT)
     for count, (label, output) in enumerate(outputs.items(), start=1):
         path = os.path.join(folder, f"noise_{phase}_{label}.raw")
         control += [f"noise {output} vnoise dec 20 10 {SWEEP_TOP:g}", f"setplot noise{2 * count - 1}",

@@ -50,12 +50,13 @@ def loop_margin(loop, path):
     voltage = rawfile.read_plot(f"{path}_v.raw")
     current = rawfile.read_plot(f"{path}_i.raw")
     if loop == "dm":
-        forward = loopgain.differential(voltage["forward_p"], voltage["forward_n"])
-        back = loopgain.differential(voltage["back_p"], voltage["back_n"])
-        returned = loopgain.differential(current["returned_p"], current["returned_n"])
+        forward = loopgain.differential(voltage["v(forward_p)"], voltage["v(forward_n)"])
+        back = loopgain.differential(voltage["v(back_p)"], voltage["v(back_n)"])
+        returned = loopgain.differential(current["i(returned_p)"], current["i(returned_n)"])
         injected = 2
     else:
-        forward, back, returned, injected = voltage["forward"], voltage["back"], current["returned"], 1
+        forward, back = voltage["v(forward)"], voltage["v(back)"]
+        returned, injected = current["i(returned)"], 1
     loop_gain = loopgain.middlebrook(loopgain.voltage_ratio(forward, back),
                                      loopgain.current_ratio(returned, injected))
     return loopgain.margin(voltage["frequency"], loop_gain)
