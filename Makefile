@@ -12,7 +12,7 @@ NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists design f3db thd psr noise cv test signoff clean
+.PHONY: all deps netlists design f3db thd psr noise cv test signoff crossings clean
 
 all: netlists
 
@@ -48,6 +48,20 @@ test: deps
 
 signoff: deps netlists
 	signoff run $(CONFIG)
+
+crossings: deps netlists
+	$(PYTHON) scripts/crossings.py
+
+# 100-sample offset run at typ, outside CI
+OFFSET_JOBS ?= 2
+OFFSET_OUT := build/signoff/offset-mc
+
+.PHONY: offset-mc
+offset-mc: deps netlists
+	@status=0; \
+	signoff sim $(CONFIG) offset --corner typ --samples 100 -j $(OFFSET_JOBS) --out $(OFFSET_OUT) || status=$$?; \
+	$(PYTHON) scripts/offset_mc.py $(OFFSET_OUT) --samples 100 || status=1; \
+	exit $$status
 
 # xschem needs a writable ~/.xschem, and parallel runs must not share an undo file
 $(NETLIST_DIR)/%.spice: xschem/%.sch

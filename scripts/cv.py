@@ -166,6 +166,11 @@ def main():
     found = {}
     for suffix, temperature in TEMPERATURES.items():
         found.update(figures(capacitance(folder / f"{suffix}.raw"), temperature, suffix))
+    # fitted first-order coefficient against (13b), sign included
+    ratios = [found[f"cv_a1_{label(bias)}_{suffix}"] / found[f"cv_pred_a1_{label(bias)}_{suffix}"]
+              for bias in BIASES for suffix in TEMPERATURES]
+    found["cv_a1_ratio_min"] = min(ratios)
+    found["cv_a1_ratio_max"] = max(ratios)
     for name, value in found.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")
