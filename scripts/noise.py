@@ -5,10 +5,12 @@ a period: the ratio-weighted sum of each integrator's branch voltages in p1 and 
 whose charge it integrates, and the output, which the converter and the feedback and
 damping branches sample at the end of p1. Each is probed in its phase's frozen network,
 so that noise that two branches share adds in amplitude, and reaches the output through
-its own transfer. The output is probed where the converter stores it, on its sampling
-capacitors.
+its own transfer. The output is probed as a sampler of the converter's bandwidth sees
+it, through a noiseless bench-only low-pass, so that the converter's own sampling noise
+stays out of the filter's figure.
 """
 
+import math
 import os
 import sys
 
@@ -26,7 +28,9 @@ FLOOR_SPREAD = 2.5
 # channel-to-substrate capacitance of a sampling capacitor's 0.5 V plate, as a share of its
 # gate capacitance; the plate is charged to vcmi in p1 and dumped into the summing node in p2
 PLATE_SHARE = 0.23
-SAMPLED_OUTPUT = ("lgp", "lgn")
+# a sampling switch of the converter with its 0.5 pF settles with a bandwidth near 200 MHz
+SAMPLER_BANDWIDTH = 200e6
+SAMPLED_OUTPUT = ("sampled", "0")
 CORES = {"int1": ("xcore1", "xdut.sum1p", "xdut.sum1n"), "int2": ("xcore2", "xdut.sum2p", "xdut.sum2n")}
 
 
@@ -38,9 +42,7 @@ def probe_terms(integrator, phase, ratios):
     """(weight, plus, minus) terms of one integrator's sampled charge in phase, in volts on its capacitor.
 
     In p1 the feedback or damping branch tracks the output, whose own noise the output
-    source carries, so the probe takes that branch's voltage less the output as the
-    converter samples it. The converter's own sampling noise is thereby counted once more
-    through the loop, which makes the estimate pessimistic.
+    source carries, so the probe takes that branch's voltage less the sampled output.
     """
     core, sum_p, sum_n = CORES[integrator]
     sampling, tracking = (ratios.a1, ratios.a2) if integrator == "int1" else (ratios.b, ratios.d)
@@ -57,7 +59,10 @@ def probe_terms(integrator, phase, ratios):
 
 
 def probe_lines(ratios):
-    lines = ["vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k"]
+    resistance = 1 / (2 * math.pi * SAMPLER_BANDWIDTH * 1e-12)
+    lines = ["vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k",
+             "e_sampler sampler_in 0 outp outn 1", f"r_sampler sampler_in sampled {resistance:.6g} noisy=0",
+             "c_sampler sampled 0 1p"]
     for integrator in CORES:
         for phase in ("p1", "p2"):
             expression = noise.probe_expression(probe_terms(integrator, phase, ratios))
@@ -69,7 +74,7 @@ def noise_control(folder, phase):
     control, files = ["set filetype=binary"], {}
     outputs = {f"{integrator}": f"v(probe_{integrator}_{phase})" for integrator in CORES}
     if phase == "p1":
-        outputs["output"] = "v({},{})".format(*SAMPLED_OUTPUT)
+        outputs["output"] = f"v({SAMPLED_OUTPUT[0]})"
     for count, (label, output) in enumerate(outputs.items(), start=1):
         path = os.path.join(folder, f"noise_{phase}_{label}.raw")
         control += [f"noise {output} vnoise dec 20 10 {SWEEP_TOP:g}", f"setplot noise{2 * count - 1}",
@@ -79,11 +84,15 @@ def noise_control(folder, phase):
 
 
 def in_band(frequency, density, where):
-    """The density up to BAND_TOP, once the rest is shown to be a flat floor."""
+    """The density up to BAND_TOP where the rest is a flat floor, else the whole sweep once it has rolled off."""
     try:
         noise.check_floor(frequency, density, BAND_TOP, SWEEP_TOP, FLOOR_SPREAD)
-    except noise.NoiseError as error:
-        raise noise.NoiseError(f"{where}: {error}") from None
+    except noise.NoiseError as floor:
+        try:
+            noise.sampled_variance(frequency, density)
+        except noise.NoiseError as tail:
+            raise noise.NoiseError(f"{where}: {floor}, and {tail}") from None
+        return frequency, density
     keep = frequency <= BAND_TOP
     return frequency[keep], density[keep]
 
@@ -112,7 +121,7 @@ def main():
 
     transfers = ratios.source_transfers()
     sources = [noise.Source(name, densities[name], transfers[name]) for name in densities]
-    result = noise.estimate(sources, band_top=BAND_TOP)
+    result = noise.estimate(sources)
     for name, value in result.figures().items():
         lines.append(f"{name} = {value:.2f}")
     lines.append(f"noise_temperature_c = {temperature:g}")

@@ -50,8 +50,9 @@ def response(run, corner, path):
 
 def spectrum_plot(run, corner, path):
     folder = os.path.join(run, "thd", corner)
-    samples = benchpost.output_samples(os.path.join(folder, "thd.raw"), 40e-6, 160)
-    result = spectrum.distortion(samples, 2)
+    record = benchpost.output_samples(os.path.join(folder, "thd.raw"), 40e-6, 81)
+    samples = record[:-1]
+    result = spectrum.distortion(samples, 1, wrap=record[-1])
     amplitude = spectrum.amplitudes(samples)
     level = 20 * np.log10(np.maximum(amplitude, 1e-12) / result.fundamental)
     frequency = np.arange(amplitude.size) * design.FS / samples.size

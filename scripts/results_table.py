@@ -29,7 +29,8 @@ def section(report_path, table_path):
         "",
         f"Run: `signoff run signoff/fromb.toml`, signoff {report['version']}, finished "
         f"{made:%Y-%m-%d %H:%M} UTC, verdict SIGNOFF {report['verdict']}. The Where column names the "
-        "corner of the worst figure; the Status column says whether it comes from the schematic.",
+        "corner of the worst figure; the Status column says whether it comes from the schematic "
+        "or the extracted layout.",
         "",
         table,
         "",
