@@ -73,3 +73,28 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# drawn first-integrator core: layout, extraction with merged capacitor units, picture
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+INT1_GDS := build/layout/fromb_int1_core.gds
+INT1_EXTRACTED := build/extracted/fromb_int1_core_merged.spice
+
+.PHONY: layout extract layout-png
+
+layout: $(INT1_GDS)
+
+# magic reports a Tcl error and still exits 0, so the recipe checks for a fresh GDS
+$(INT1_GDS): layout/fromb_int1_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+extract: $(INT1_EXTRACTED)
+
+$(INT1_EXTRACTED): $(INT1_GDS) $(NETLIST_DIR)/fromb_int1_core.spice scripts/merge_extraction.py
+	signoff extract signoff/fromb_int1_core.toml fromb_int1_core -D int1_extracted= --out build/signoff/fromb_int1_core-extract
+	$(PYTHON) scripts/merge_extraction.py build/extracted/fromb_int1_core.spice $@
+
+layout-png: $(INT1_GDS)
+	$(PYTHON) scripts/layout_png.py $(INT1_GDS) doc/layout.png

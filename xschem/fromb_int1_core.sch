@@ -124,10 +124,6 @@ C {devices/lab_pin.sym} 1020 70 0 0 {name=l29 sig_type=std_logic lab=binp}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l30 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l31 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 250 0 0 {name=Cinp model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l33 sig_type=std_logic lab=ginp}
-C {devices/lab_pin.sym} 500 280 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {gate plate wiring} 525 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 460 0 0 {name=MSfbp
 l=4.5u
 w=31.5u
@@ -213,9 +209,6 @@ C {devices/lab_pin.sym} 1020 470 0 0 {name=l59 sig_type=std_logic lab=bfbp}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l60 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1020 530 0 0 {name=l61 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 650 0 0 {name=Cfbp model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 620 0 0 {name=l63 sig_type=std_logic lab=gfbp}
-C {devices/lab_pin.sym} 500 680 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MDp
 l=0.45u
 w=1u
@@ -229,14 +222,6 @@ C {devices/lab_pin.sym} 980 800 0 0 {name=l66 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l67 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {dummy on p2b: half of each p2 switch} 1045 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=CSp model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 270 0 0 {name=l69 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 1300 330 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {summing node wiring} 1325 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=COp model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 270 0 0 {name=l71 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1500 330 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {output wiring} 1525 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 960 0 0 {name=MCFn
 l=4.5u
 w=175.5u
@@ -333,9 +318,6 @@ C {devices/lab_pin.sym} 1020 970 0 0 {name=l101 sig_type=std_logic lab=binn}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l102 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l103 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1150 0 0 {name=Cinn model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 1120 0 0 {name=l105 sig_type=std_logic lab=ginn}
-C {devices/lab_pin.sym} 500 1180 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1360 0 0 {name=MSfbn
 l=4.5u
 w=31.5u
@@ -420,9 +402,6 @@ C {devices/lab_pin.sym} 1020 1370 0 0 {name=l131 sig_type=std_logic lab=bfbn}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l132 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1020 1430 0 0 {name=l133 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1020 1400 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1550 0 0 {name=Cfbn model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 1520 0 0 {name=l135 sig_type=std_logic lab=gfbn}
-C {devices/lab_pin.sym} 500 1580 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1700 0 0 {name=MDn
 l=0.45u
 w=1u
@@ -435,9 +414,3 @@ C {devices/lab_pin.sym} 1020 1670 0 0 {name=l137 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 980 1700 0 0 {name=l138 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 1020 1730 0 0 {name=l139 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1020 1700 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1200 0 0 {name=CSn model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1170 0 0 {name=l141 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1300 1230 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=COn model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1170 0 0 {name=l143 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1500 1230 0 0 {name=l144 sig_type=std_logic lab=vss}
