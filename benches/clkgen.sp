@@ -8,6 +8,11 @@ rclk clk_s clk 100
 
 xdut vdd vdd_dig 0 clk p1 p1b p1d p1db p2 p2b p2d p2db fromb_clkgen
 
+* low clk gives the phase 2 state
+.nodeset v(xdut.clkb_l)={vdd_dig} v(xdut.clkb_n)={vdd_dig} v(xdut.clk_l)=0 v(xdut.ls)=0 v(xdut.lsb)={vdd}
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd}
+.nodeset v(p2)={vdd} v(p2b)=0 v(p2d)={vdd} v(p2db)=0
+
 * switch load on every line: 150 fF of gate and 50 fF of wire
 xg1 0 p1 0 0 sg13_hv_nmos w=4u l=8u ng=1
 xg2 0 p1b 0 0 sg13_hv_nmos w=4u l=8u ng=1
@@ -27,8 +32,10 @@ xw7 p2d 0 cparasitic c=50f
 xw8 p2db 0 cparasitic c=50f
 
 .control
-save vdd p1 p1b p1d p1db p2 p2b p2d p2db vsup#branch vdig#branch
-tran 10n 5u
+save all
+* steps of 0.2 ns at most: the generator's slow ramps otherwise let the simulator step over the
+* line edges, and the interpolated edge and delay figures then vary from period to period
+tran 10n 5u 0 0.2n
 let vdd_level = -1
 let isup = 1
 let idig = 1
@@ -157,6 +164,35 @@ if failures > 0
   echo "error: $&failures edge measurements failed"
   quit 1
 end
+* worst excursion beyond either rail, over every node of the generator and its lines
+display > clkgen_vectors.txt
+set words = ( `grep -o ^[[:space:]]*xdut[.][a-z0-9_.]* clkgen_vectors.txt` )
+set lines = ( p1 p1b p1d p1db p2 p2b p2d p2db )
+let internal_nodes = 0
+let excursion_mv = -1e9
+set excursion_node = none
+foreach word $words $lines
+  strstr internal $word xdut.
+  if $internal = 0
+    let internal_nodes = internal_nodes + 1
+  end
+  let high = (vecmax(v($word)) - vdd_level) * 1e3
+  let low = -vecmin(v($word)) * 1e3
+  if high > excursion_mv
+    let excursion_mv = high
+    set excursion_node = $word
+  end
+  if low > excursion_mv
+    let excursion_mv = low
+    set excursion_node = $word
+  end
+end
+if internal_nodes < 1
+  echo "error: no internal node of the generator was read"
+  quit 1
+end
+echo "worst excursion at $excursion_node, $&internal_nodes internal nodes and 8 lines"
+
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "lag_min_ns = $&lag_min_ns"
@@ -165,6 +201,7 @@ echo "edge_max_ns = $&edge_max_ns"
 echo "skew_max_ns = $&skew_max_ns"
 echo "idd_ua = $&idd_ua"
 echo "idd_dig_ua = $&idd_dig_ua"
+echo "excursion_mv = $&excursion_mv"
 .endc
 
 .end

@@ -137,6 +137,20 @@ if tie_error_mv gt 10
   quit 1
 end
 
+* headroom above saturation of the top sources and the folding sinks
+let margin_m4 = abs(@n.x1.xm4.nsg13_hv_pmos[vds]) - abs(@n.x1.xm4.nsg13_hv_pmos[vdss])
+let margin_m5 = abs(@n.x1.xm5.nsg13_hv_pmos[vds]) - abs(@n.x1.xm5.nsg13_hv_pmos[vdss])
+let margin_m10 = abs(@n.x1.xm10.nsg13_hv_nmos[vds]) - abs(@n.x1.xm10.nsg13_hv_nmos[vdss])
+let margin_m11 = abs(@n.x1.xm11.nsg13_hv_nmos[vds]) - abs(@n.x1.xm11.nsg13_hv_nmos[vdss])
+let m4_vds = @n.x1.xm4.nsg13_hv_pmos[vds]
+let m4_vdss = @n.x1.xm4.nsg13_hv_pmos[vdss]
+let m10_vds = @n.x1.xm10.nsg13_hv_nmos[vds]
+let m10_vdss = @n.x1.xm10.nsg13_hv_nmos[vdss]
+echo "m4 vds $&m4_vds vdss $&m4_vdss m10 vds $&m10_vds vdss $&m10_vdss"
+let source_margin_v = min(margin_m4, margin_m5)
+let sink_margin_v = min(margin_m10, margin_m11)
+echo "source_margin_v = $&source_margin_v"
+echo "sink_margin_v = $&sink_margin_v"
 
 * differential loop by voltage and current injection, because the output and the
 * feedback capacitor have comparable impedances and voltage injection alone reads high
@@ -231,6 +245,69 @@ foreach step -0.25 0.25
   end
 end
 echo "gain_swing_db = $gain_swing_db"
+
+* gain against output level a side, 50 mV steps over +-0.5 V, for the model's output limits
+foreach level -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+  let tie_p_step = $tie_p0 + $level
+  let tie_n_step = $tie_n0 - $level
+  alter vtiep dc = $&tie_p_step
+  alter vtien dc = $&tie_n_step
+  ac lin 1 10 10
+  let level_gain_db = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+  echo "gain at $level V a side: $&level_gain_db dB"
+  if $level eq -0.5
+    echo "gain_minus_0v5_db = $&level_gain_db"
+  end
+  if $level eq 0.5
+    echo "gain_plus_0v5_db = $&level_gain_db"
+  end
+end
+
+* level a side at which the gain has fallen 6 dB below the best gain nearer the common
+* mode, searched outward in each direction up to 1 V. The gain can rise again near the
+* rails at slow as the halves' output conductances part, so the reference is the peak
+* seen so far and not the peak of the whole sweep.
+set swing_6db_v = 1
+foreach direction 1 -1
+  set previous_level = 0
+  set previous_gain = "$&ac1.dc_gain_db"
+  set peak_db = "$&ac1.dc_gain_db"
+  set found = 0
+  set step_index = 1
+  while $step_index le 20
+    let level = 0.05 * $step_index * $direction
+    let tie_p_step = $tie_p0 + level
+    let tie_n_step = $tie_n0 - level
+    alter vtiep dc = $&tie_p_step
+    alter vtien dc = $&tie_n_step
+    set level_text = "$&level"
+    ac lin 1 10 10
+    let level_gain_db = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+    let floor_db = $peak_db - 6
+    if level_gain_db lt floor_db
+      let fraction = ($previous_gain - floor_db) / ($previous_gain - level_gain_db)
+      let crossing = abs($previous_level + fraction * ($level_text - $previous_level))
+      echo "gain 6 dB down at $&crossing V a side, direction $direction"
+      if crossing lt $swing_6db_v
+        set swing_6db_v = "$&crossing"
+      end
+      set found = 1
+      break
+    end
+    if level_gain_db gt $peak_db
+      set peak_db = "$&level_gain_db"
+    end
+    set previous_level = "$level_text"
+    set previous_gain = "$&level_gain_db"
+    let next_index = $step_index + 1
+    set step_index = "$&next_index"
+  end
+  if $found eq 0
+    echo "error: gain not 6 dB down within 1 V a side, direction $direction"
+    quit 1
+  end
+end
+echo "swing_6db_v = $swing_6db_v"
 
 * gain near the rail at the 3.0 V corners
 set supply = "$&tran1.supply"

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M1
-l=1u
-w=10u
-ng=1
+l=1.4u
+w=14u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -16,11 +16,11 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {mirror: one p unit, 10 uA} 40 -360 0 0 0.2 0.2 {}
+T {mirror: one p unit, 10 uA, sources' length} 40 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -300 0 0 {name=M2
-l=1u
-w=10u
-ng=1
+l=1.4u
+w=14u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -31,9 +31,9 @@ C {devices/lab_pin.sym} 260 -270 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 260 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {mirror: one p unit} 280 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M3
-l=1u
-w=10u
-ng=1
+l=3u
+w=30u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {reference: one n unit} 40 -160 0 0 0.2 0.2 {}
+T {reference: one n unit, sinks' length} 40 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -100 0 0 {name=M4
-l=1u
-w=40u
-ng=4
+l=3u
+w=120u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 260 -100 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {four n units} 280 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 60 0 0 {name=R1
 w=1u
-l=33u
+l=31u
 model=rppd
 body=vss
 spiceprefix=X
@@ -69,9 +69,9 @@ C {devices/lab_pin.sym} 260 30 0 0 {name=l17 sig_type=std_logic lab=degen}
 C {devices/lab_pin.sym} 260 90 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {sets the reference current} 300 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -300 0 0 {name=M5
-l=1u
-w=10u
-ng=1
+l=1.4u
+w=14u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 500 -270 0 0 {name=l21 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {one p unit} 520 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -100 0 0 {name=M6
-l=2u
-w=1u
+l=1u
+w=0.7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -91,26 +91,26 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l23 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 460 -100 0 0 {name=l24 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 500 -70 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -70 0 0 {name=l25 sig_type=std_logic lab=nrep}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {weak diode: n cascode bias} 520 -160 0 0 0.2 0.2 {}
+T {n cascode replica: 14 times the density} 520 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -300 0 0 {name=M7
 l=1u
-w=1u
+w=2.3u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -330 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -330 0 0 {name=l27 sig_type=std_logic lab=prep}
 C {devices/lab_pin.sym} 700 -300 0 0 {name=l28 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 740 -270 0 0 {name=l29 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {weak diode: p cascode bias} 760 -360 0 0 0.2 0.2 {}
+T {p cascode replica: 9 times the density, sets the source margin} 760 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -100 0 0 {name=M8
-l=1u
-w=10u
-ng=1
+l=3u
+w=30u
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -159,6 +159,32 @@ C {devices/lab_pin.sym} 1180 -100 0 0 {name=l44 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {start-up kick} 1240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 80 0 0 {name=M12
+l=3u
+w=60u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 50 0 0 {name=l55 sig_type=std_logic lab=nrep}
+C {devices/lab_pin.sym} 460 80 0 0 {name=l56 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 500 110 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 80 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {sink replica: half the sinks' density, just in triode} 520 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -460 0 0 {name=M13
+l=1.4u
+w=28u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -490 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 -460 0 0 {name=l60 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 740 -430 0 0 {name=l61 sig_type=std_logic lab=prep}
+C {devices/lab_pin.sym} 740 -460 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {source replica: half the sources' density, just in triode} 760 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 240 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 200 210 0 0 {name=l47 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l48 sig_type=std_logic lab=vss}

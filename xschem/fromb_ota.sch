@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -480 0 0 {name=M1
-l=1u
-w=100u
-ng=10
+l=1.4u
+w=140u
+ng=20
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -18,9 +18,9 @@ C {devices/lab_pin.sym} 460 -450 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 460 -480 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {tail: ten bias units, 100 uA} 480 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -320 0 0 {name=M2
-l=0.5u
-w=80u
-ng=8
+l=1u
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 240 -350 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 240 -290 0 0 {name=l7 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} 240 -320 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {input pair: 40 um2 for offset} 260 -380 0 0 0.2 0.2 {}
+T {input pair: 1 um long, since the 3 nm length mismatch set the offset at 0.5 um} 260 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -320 0 0 {name=M3
-l=0.5u
-w=80u
-ng=8
+l=1u
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -42,11 +42,11 @@ C {devices/lab_pin.sym} 680 -350 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 640 -320 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 680 -290 0 0 {name=l11 sig_type=std_logic lab=foldp}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {input pair: 40 um2 for offset} 700 -380 0 0 0.2 0.2 {}
+T {input pair: 1 um long, since the 3 nm length mismatch set the offset at 0.5 um} 700 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=M4
-l=1u
-w=50u
-ng=5
+l=1.4u
+w=70u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -55,11 +55,11 @@ C {devices/lab_pin.sym} 20 -510 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l15 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {output source: five bias units} 40 -540 0 0 0.2 0.2 {}
+T {source: five units, 98 um2, its vt mismatch reaches the input at 0.6} 40 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -480 0 0 {name=M5
-l=1u
-w=50u
-ng=5
+l=1.4u
+w=70u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -68,11 +68,11 @@ C {devices/lab_pin.sym} 900 -510 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 -480 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 900 -450 0 0 {name=l19 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 900 -480 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {output source: five bias units} 920 -540 0 0 0.2 0.2 {}
+T {source: five units, 98 um2, its vt mismatch reaches the input at 0.6} 920 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -320 0 0 {name=M6
 l=1u
-w=50u
-ng=5
+w=100u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -81,11 +81,11 @@ C {devices/lab_pin.sym} 20 -350 0 0 {name=l21 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l22 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 20 -290 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {p cascode: five units} 40 -380 0 0 0.2 0.2 {}
+T {p cascode: half density for headroom} 40 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -320 0 0 {name=M7
 l=1u
-w=50u
-ng=5
+w=100u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 900 -350 0 0 {name=l25 sig_type=std_logic lab=srcp}
 C {devices/lab_pin.sym} 860 -320 0 0 {name=l26 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 900 -290 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 900 -320 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {p cascode: five units} 920 -380 0 0 0.2 0.2 {}
+T {p cascode: half density for headroom} 920 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -160 0 0 {name=M8
 l=1u
 w=50u
@@ -122,9 +122,9 @@ C {devices/lab_pin.sym} 900 -130 0 0 {name=l35 sig_type=std_logic lab=foldp}
 C {devices/lab_pin.sym} 900 -160 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {n cascode: five units} 920 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M10
-l=1u
-w=100u
-ng=10
+l=3u
+w=300u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -133,11 +133,11 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l37 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l38 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {sink: ten units, 100 um2 for offset} 40 -60 0 0 0.2 0.2 {}
+T {sink: ten units, 900 um2, its vt mismatch reaches the input at 1.9} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 0 0 0 {name=M11
-l=1u
-w=100u
-ng=10
+l=3u
+w=300u
+ng=30
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l41 sig_type=std_logic lab=foldp}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l42 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {sink: ten units, 100 um2 for offset} 920 -60 0 0 0.2 0.2 {}
+T {sink: ten units, 900 um2, its vt mismatch reaches the input at 1.9} 920 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -320 0 0 {name=M12
 l=4.5u
 w=27u
