@@ -8,20 +8,19 @@ at 2.2 V, drive ``clk`` from ``{vdd_dig}`` with 1 ns edges through 100 ohm into
 1 pF of pad and route, put 100 fF of pin wiring on ``inp`` and ``inn``, feed
 the ``vdd_dig`` pin from ``{vdd_dig}``, and load each output with the
 delta-sigma input of ``benches/dsload.spice`` (0.5 pF of gate sampled in p1 and
-reset in p2, plus 0.1 pF of wiring). The output is sampled once a clock period,
-2 ns before the falling clk edge that ends p1.
+reset in p2 by kit switches on the filter's own p1 and p2 lines, plus 0.1 pF of
+wiring). The output is read once a clock period, as p1 falls through half its
+swing, which is when the converter's sampling switch opens.
 
-Each transient starts from an operating point in which the summing nodes are
-held at 0.5 V, the CMFB nodes at 0.72 V, the OTA outputs at two thirds of vdd
-and the clock phases in the p2 state, then runs for the recovery time shown
-before it measures.
+Each transient except ``powerup`` starts from an operating point in which the
+summing nodes are held at 0.5 V, the CMFB nodes at 0.72 V, the OTA outputs at two
+thirds of vdd and the clock generator in the state that a low clk gives
+(``benches/start.spice``), then runs for the recovery time shown before it
+measures. ``powerup`` starts from zero on every node.
 
-The simulator runs with ``method=gear reltol=1e-3 gmin=1e-11``. The larger
-gmin carries the transients through the clock generator's junction excursions
-(see the design notes) and leaks about 20 pA from a summing node, which is
-negligible over a clock period. At typical, tightening
-reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB
-(-84.8 against -84.3 dBc) and doubled the CPU time.
+The simulator runs with ``method=gear reltol=1e-3`` and its default gmin. The
+first integrator's core is simulated from its extraction with each capacitor's
+units merged into one kit device (``make extract``).
 
 .. list-table::
    :header-rows: 1
@@ -37,15 +36,19 @@ reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB
      - 15 us, 30 us
    * - ``thd``
      - 25 kHz tone at ``amp`` volts peak to peak differential (1.0 by
-       default), coherent FFT of 160 samples (``fromb.spectrum``)
-     - ``thd_dbc``, ``hd2_dbc``, ``hd3_dbc``, and the extremes of V1 and of
-       the output
-     - 40 us, 80 us
+       default), coherent FFT of one tone period, 80 samples, whose wrap sample
+       must repeat the first within -80 dBc (``fromb.spectrum``)
+     - ``thd_dbc``, ``hd2_dbc``, ``hd3_dbc``, ``thd_spread_db`` (the spread
+       over the last 40 ns before the sampling instant), and the extremes of V1
+       and of the output
+     - 40 us, 40 us
    * - ``psr``
-     - 50 mV peak at 30 kHz on vdd, zero input, fixed-seed mismatch, the
-       ripple bin of 200 samples
-     - ``psr_db``, ``ripple_out_uv``
-     - 30 us, 100 us
+     - 50 mV peak at 30 kHz on vdd, zero input, fixed-seed mismatch, a
+       least-squares sine at 30 kHz beside an offset and a linear drift over
+       one ripple period (68 samples); a drift over 28 uV across the record
+       voids the run
+     - ``psr_db``, ``ripple_out_uv``, ``drift_uv``, ``fit_residual_uv``
+     - 30 us, 33.5 us
    * - ``offset``
      - zero input, fixed-seed mismatch, magnitude of the mean of 16 samples
      - ``offset_mv``, ``offset_drift_mv``
@@ -54,6 +57,13 @@ reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB
      - 25 kHz tone at 1 Vpp, mean supply current
      - ``power_mw``, ``digital_uw``
      - 10 us, 20 us
+   * - ``powerup``
+     - the whole filter from a 1 us ramp of vdd with no initial conditions,
+       the input common mode following the rail and the clock running
+     - ``powerup_us`` (last exit of the output common mode from 10 mV and of
+       the differential output from 2 mV of their final values, less the ramp
+       end)
+     - none, 119 us
    * - ``stability``
      - the filter frozen in p1 and in p2 after a transient and tied at DC
        (``fromb.phasedeck``); each OTA's differential and CMFB loops broken
@@ -62,10 +72,11 @@ reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB
        low-frequency gain, ``tie_error_mv``
      - 20 us
    * - ``noise``
-     - the same frozen decks; ``.noise`` of the output in p1 from 10 Hz to
-       100 kHz and of each branch capacitor's differential voltage in p1 and
-       p2 from 10 Hz to 1 GHz (``fromb.noise``)
-     - ``noise_uvrms`` and each term, an estimate
+     - the same frozen decks; ``.noise`` from 10 Hz to 100 GHz of each
+       integrator's ratio-weighted branch voltages in p1 and p2 and of the
+       output seen through a noiseless 200 MHz sampler in p1, each through its
+       own transfer to the output (``fromb.noise``)
+     - ``noise_uvrms`` and each source's term, an estimate
      - 20 us
    * - ``startup``
      - ``fromb_bias`` with both OTAs as load, vdd ramped over ``ramp_us``
@@ -79,8 +90,17 @@ reltol to 1e-4 moved the -3 dB frequency by 0.05% and THD by 0.5 dB
    * - ``ota``, ``ref``, ``clkgen``
      - block benches of ``fromb_ota`` with ``fromb_bias``, ``fromb_ref`` and
        ``fromb_clkgen``
-     - gain, bandwidth, margins, levels, poles, non-overlap, lag and edges
+     - gain, bandwidth, margins, gain against output level and
+       ``swing_6db_v``, the top sources' and sinks' margins above saturation,
+       levels, poles, non-overlap, lag, edges and ``excursion_mv`` (the worst
+       node of the generator beyond a rail)
      -
+   * - ``transfer``
+     - the drawn core of integrator 1 between its neighbours on transistors
+       (``signoff/fromb_int1_core.toml``), four legs of six periods at
+       +-0.1 V on the input and then on the feedback branch
+     - ``ratio_error_pct``, the worst branch against 7/39
+     - 8.4 us, 12 us
 
 The frozen-phase decks tie each OTA's loops at DC only, through 1 GH inductors:
 each output to the summing node that it drives back, through a source equal to
@@ -95,53 +115,26 @@ noise, which the stored charge does not see. The sweep runs on to 100 GHz, and a
 density that still falls by more than 2.5 times between 1 and 100 GHz voids the
 run. The floor left inside the band makes the estimate pessimistic by some 10%.
 
+Record lengths
+--------------
+
+THD over one tone period and psr over one ripple period were read on the raw files
+of longer records made with the same decks lengthened (121 us for thd, 131 us for
+psr) at typ with two mismatch samples. One period against two moved THD by at most
+0.06 dB (-82.88 against -82.94 dBc nominal) and one ripple period against three
+moved psr by at most 0.04 dB (71.10 against 71.06 dB). The tolerance stated for
+both is 0.2 dB. Those runs used the first clock generator and the schematic core.
+
+Offset over 100 samples
+-----------------------
+
+OFFSET_MC_RESULT
+
 CPU time a run
 --------------
 
-Each run is one ngspice thread. The figures are wall times of single runs with
-seven or eight other runs on the 8-core machine, so they are close to CPU times.
-They were taken at reltol 1e-3 from the run folders of the whole sign-off runs
-and the ``signoff sim`` runs named.
+Each run is one ngspice thread. ``scripts/bench_times.py`` takes the time of each
+run from its run folder (from the deck's writing to the last file written), and
+``.ci/run`` prints that table and the CPU time of the whole run.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Time a run
-     - Taken from
-   * - ``f3db``
-     - 6.2 to 7.0 min
-     - sign-off run with gmin 1e-11, four corners
-   * - ``thd``
-     - 15.3 to 16.0 min
-     - sign-off run with gmin 1e-11, four corners
-   * - ``psr``
-     - 11 to 14 min
-     - first whole sign-off run, typ and slow samples
-   * - ``offset``
-     - 1.6 to 2.4 min
-     - first whole sign-off run, typ samples
-   * - ``noise``
-     - 2.4 to 2.5 min
-     - first whole sign-off run, typ, slow and slow_hot
-   * - ``stability``
-     - 3.6 min
-     - ``signoff sim`` at typ, 30 us transient (now 20 us)
-   * - ``power``
-     - not taken separately
-     -
-   * - ``startup``
-     - 3 to 12 s
-     - ``signoff sim`` at typ, 1 us and 1 ms ramps
-   * - ``cv``
-     - 2.5 s
-     - ``signoff sim`` at typ
-   * - ``ota``
-     - 39 s
-     - ``signoff sim`` at typ
-   * - ``ref``
-     - 18 s
-     - ``signoff sim`` at typ
-   * - ``clkgen``
-     - 15 s
-     - ``signoff sim`` at typ
+BENCH_TIMES

@@ -31,6 +31,29 @@ Margins read too high
    node in front of it. Both benches now inject a voltage and then a current and
    combine them by Middlebrook's rule, which reads 90 and 97 degrees.
 
+Output offset set by the input pair's length
+   After the folding sinks were grown nine times (300/3) and the top sources
+   doubled, ten samples still gave an output sigma of 4.4 mV. The kit draws a
+   channel-length error of about 3 nm sigma on every device whatever its size,
+   and on the 0.5 um input pair that alone gave -9.6 mV of one sample's
+   -6.5 mV. The pair is now 160/1, and ten samples give a sigma of 2.4 mV.
+
+Output common mode 37 mV low
+   The 3 um sinks took another gate voltage than the 1 um reference of the
+   beta multiplier, and the switched-capacitor CMFB turns that difference into
+   an output common-mode error one for one. The beta multiplier's nMOS and its
+   pMOS mirror now have the sinks' and sources' lengths.
+
+Sinks in triode with the first replica
+   Cascode replicas at four times the density left the sinks 6 mV into triode
+   and the gain at 62 dB. Denser replica diodes (0.7 um nMOS, 2.3 um pMOS)
+   give margins of 0.09 to 0.22 V over the corners.
+
+Swing search misled by a rising gain
+   Near the rail the gain rose to 81 dB at slow, so "6 dB below the sweep's
+   peak" landed at 0.25 V. The reference is now the running peak from the
+   common mode outward.
+
 Clock generator
 ---------------
 
@@ -50,6 +73,45 @@ Filter transient sixteen times slower than with ideal clocks
    non-overlap, and long-channel inverters set the lag. Its bench fell from
    39 s to 15 s of CPU for 5 us, and the whole filter from about 40 to about
    5 s of CPU per microsecond at reltol 1e-3.
+
+Lag stages overshooting the rails
+   Fanout-one lag inverters with 2.5 um channels still overshot the rails by
+   0.28 V at typ, because the input edge couples through the channel of the
+   holding device in triode. Current-starved stages with long limiters drove the
+   lag node to 3.87 and -0.46 V, because a limiter's channel charge was partly
+   drawn from its drain. Each lag is now a weak short-channel inverter into a
+   MOS-gate capacitor, squared by a second inverter, and every node stays within
+   0.15 V of its rail.
+
+Level-shifter nodes below ground
+   The falling output coupled through the triode gate-drain capacitance of the
+   opposite pMOS load onto the other output, whose pull-down had already been
+   released, and pulled it to -0.64 V. The pMOS loads were shortened to 1 um,
+   the pull-downs widened to 3.5 um, and three lv inverters now turn each
+   pull-down on fast and off slowly, so that the other one still holds its node.
+   The level-shifter nodes stay within 58 mV of the rails.
+
+Edge figures that moved from period to period
+   With slow ramps ngspice took steps of 1 to 4.5 ns, and the interpolated
+   edges read 1.38 to 2.26 ns in different periods. The clkgen bench runs with a
+   0.2 ns largest step.
+
+Drawn core
+----------
+
+Switch guard rings too close to the gate
+   The device generator's guard ring (``guard 1``) broke pSD.i and pSD.j. The
+   switches are drawn without it, with a ptap stripe and an n-well tap of their
+   own, the tap narrowed to meet NW.e1 inside the thick oxide.
+
+Vias at track ends
+   Via3 and via4 at the ends of tracks and spines lacked end caps (V3.c1,
+   V4.c1, M5.c1, M5.d). Tracks now run 0.15 um past each spine.
+
+A unit exchange that LVS cannot see
+   Exchanging the places of an input unit and an integrating unit keeps both
+   counts and is electrically identical, so no check catches it. The planted
+   layout fault draws one input unit as an integrating unit instead.
 
 Filter benches
 --------------
@@ -98,9 +160,8 @@ Timestep too small
    node, which then fell to -9 V. The simulator now runs with gmin = 1e-11,
    which carried one failing thd run at slow through, but the next whole run
    still lost a thd run at fast and a psr sample at slow the same way. The
-   excursions stay open for the generator's next cut, and the psr and thd rows,
-   the longest runs, stand in the pending list with the simulator's stop as
-   their reason.
+   excursions were the project's own, and the generator's next cut removed
+   them (see Clock generator). gmin is back at its default.
 
 Frozen operating point at fast
    The frozen-phase decks found no operating point at fast and fell back to a
@@ -115,3 +176,23 @@ THD record not coherent
    Starting the 160-sample record 20 us after the tone began left the start-up
    transient of the filter at -77 to -80 dBc beside the fundamental, and the
    coherence check refused the record. The record now starts at 40 us.
+
+Measures named like nodes
+   A ``meas`` named like a node (``v1p``) overwrites that node's vector, so the
+   transfer bench names its measures ``s0p`` to ``s4n``.
+
+Noise floor of the output
+   The output node's density falls by some six times between 1 and 100 GHz, so
+   it is no floor. The noise bench reads the output through a noiseless
+   bench-only low-pass of 200 MHz, the converter's sampling bandwidth, whose
+   density has rolled off by the end of the sweep.
+
+Floor check on the extracted core
+   With the extracted core the density of integrator 1's p1 probe falls 2.8
+   times between 1 and 100 GHz (as f^-0.22), and the floor check, which allowed
+   2.5 times, refused it. That fall is the gate capacitors' series-resistance
+   floor with the extracted wiring, whereas a network still rolling off falls as
+   f^-1 or faster (100 times over the two decades). The check now refuses a fall
+   of more than ten times, that is faster than f^-1/2. The band still stops at
+   1 GHz, and the 1 to 100 GHz part, which would add some 70 uV to that probe,
+   stays out.

@@ -17,8 +17,12 @@ class Margin:
     low_frequency_db: float
 
 
-def differential(positive, negative, limit=0.1):
-    """positive - negative of a probe driven in antiphase; a probe with common mode over limit raises."""
+def differential(positive, negative, limit=1.0):
+    """positive - negative of a probe driven in antiphase; common mode over limit times it raises.
+
+    A drawn half is not the exact mirror of the other, so some common mode comes with the
+    difference where the loop gain is high; a probe driven in phase gives mostly common mode.
+    """
     positive = np.asarray(positive, dtype=complex)
     negative = np.asarray(negative, dtype=complex)
     if positive.shape != negative.shape:

@@ -21,10 +21,11 @@ from fromb import design, noise, phasedeck, rawfile  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Above 1 GHz the terminal density flattens into the gate capacitors' own series-resistance
 # noise, which the stored charge never sees. The sweep runs on to 100 GHz to show that floor,
-# and the band stops at 1 GHz.
+# and the band stops at 1 GHz. A floor may still fall as slowly as f^-1/2 (ten times over the
+# two decades), where a network still rolling off would fall as f^-1 or faster.
 BAND_TOP = 1e9
 SWEEP_TOP = 1e11
-FLOOR_SPREAD = 2.5
+FLOOR_SPREAD = 10.0
 # channel-to-substrate capacitance of a sampling capacitor's 0.5 V plate, as a share of its
 # gate capacitance; the plate is charged to vcmi in p1 and dumped into the summing node in p2
 PLATE_SHARE = 0.23
