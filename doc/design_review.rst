@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand and reported only faults that they could
 show. A second reading of the plan and the specification added cases S1 to S3. The
-table keeps each failing case, the fix and the test or run that covers it.
+table keeps each failing case, the fix and the test or run that covers it. The later
+reviews follow it.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +72,11 @@ table keeps each failing case, the fix and the test or run that covers it.
      - Magic's extraction of one device per drawn unit would take CI past its
        time budget.
      - medium
-     - Not built yet: the layout is drawn in the next step. Every bench's CPU
-       time at typ is recorded in the README so that the effect can be
-       measured.
-     - pending
+     - The core's extraction is merged, each capacitor's units into one kit
+       device with all of Magic's capacitance: 32 devices in place of 191. A
+       psr run at slow took 203 s of CPU merged and 341 s unmerged (81.2 and
+       80.8 dB).
+     - ``make extract``; bench times in ``doc/benches.rst``
    * - R8
      - At 3.0 V the capacitors hold 1.54, 1.64 and 1.74 V rather than one
        bias, and the summing nodes settle near 0.36 V.
@@ -113,3 +115,248 @@ table keeps each failing case, the fix and the test or run that covers it.
        stated number of clk periods after every write, a rewrite of the same
        code included, and its bench must check it.
      - pending
+
+Review of the landed filter
+---------------------------
+
+The filter that landed on transistors at the typical corner was reviewed against the
+specification before the corners were closed. Cases T1 to T11 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - The clock generator's lag nodes swung from -0.95 to 4.57 V and its
+       level-shifter nodes from -0.64 to 3.62 V at fast, past the hv devices'
+       rating and forward-biasing n+ drains into the substrate that is every
+       capacitor's bottom plate. The same excursions stopped whole-filter
+       transients with "timestep too small".
+     - high
+     - The generator was redrawn: a ratioed level shifter (3.5/0.45 hv nMOS
+       against cross-coupled 0.3/1 hv pMOS, no series device), with lv
+       inverters that turn each pull-down on fast and off slowly; a NOR latch
+       fed back from p1d and p2d; each lag a weak short-channel inverter into
+       a MOS-gate capacitor and a squaring inverter. The worst node now stays
+       within 0.15 V of its rail, and gmin is back at its default.
+     - ``clkgen`` prints ``excursion_mv`` under the row ``clock_excursion``
+       (at most 300 mV) at every corner; the crossings run; thd and psr at
+       every corner in the sign-off run
+   * - T2
+     - The psr and thd pending rows began with 'tool:', though the project's
+       own clock generator caused the stops, and a row with one lost run kept
+       no value.
+     - high
+     - The rows left the pending list once the generator was redrawn and
+       gmin returned to its default.
+     - ``signoff/pending``; thd and psr in the sign-off run
+   * - T3
+     - Offset passed by luck: the spread of ten samples gave an output sigma
+       near 6.9 mV, so about 3% of parts exceed 15 mV. The folding sinks
+       dominate it through their threshold mismatch times a gm ratio near 2.7.
+     - high
+     - The folding sinks were grown to 300/3 (nine times the area), the top
+       sources to 70/1.4, and, because the kit's channel-length error of about
+       3 nm set the offset on a 0.5 um pair, the input pair to 160/1. Ten
+       samples give a signed sigma of 2.4 mV.
+     - ``make offset-mc`` (100 samples at typ, outside CI, recorded in
+       ``doc/benches.rst``); the locked ten-sample row in CI
+   * - T4
+     - At 3.3 V a 2 Vpp differential output left about 0.18 V across the top
+       cascode, and the cascode bias from a W/L = 1 diode let the top sources
+       wander from 0.31 to 0.46 V over the corners.
+     - medium
+     - The cascode gates come from replicas: a source replica at half the
+       sources' density under a pMOS cascode diode at nine times the
+       cascode's density, and a sink replica under an nMOS diode, so the top
+       sources sit 0.09 to 0.13 V and the sinks 0.09 to 0.22 V above
+       saturation over the corners (ota bench, schematic).
+     - ``ota`` prints the gain at and beyond 0.5 V a side and the margins of
+       the top sources and folding sinks at every corner
+   * - T5
+     - The noise estimate's terms were wrong by large factors in both
+       directions: OTA 1's flicker noise, which reaches the output with a DC
+       gain of (a1 + a2)/a2, was spread white and branches were added in
+       power, while OTA 2's flicker noise was counted at full gain though
+       integrator 1's loop nulls it at DC.
+     - medium
+     - The estimate now probes the ratio-weighted sum of each integrator's
+       branch voltages in each phase, so that noise two branches share adds
+       in amplitude, keeps each density's shape below fs/2, folds only what
+       lies above, and takes each source through its own transfer: b/D into
+       integrator 1, (z - 1)/D into integrator 2 and (z - 1)^2/D for the
+       output that the feedback and damping branches sample. The plate
+       parasitic enters the p2 probes (see C1).
+     - ``tests/test_noise.py`` (noise shared by two branches, a 1/f input,
+       doubling a capacitor); ``noise`` at every corner
+   * - T6
+     - Tests that could not fail: the benchpost test waveform held for the
+       whole period, and the loop-gain arithmetic, the ties and the noise
+       checks had no tests.
+     - medium
+     - The test waveform holds only through p1 and moves in p2 and early in
+       p1. The loop-gain arithmetic lives in ``fromb.loopgain``, the tie check
+       in ``fromb.phasedeck.tie_error``, the floor check in
+       ``fromb.noise.check_floor``, each with tests. psr has a drift guard.
+     - ``tests/test_benchpost.py``, ``tests/test_loopgain.py``,
+       ``tests/test_phasedeck.py``, ``tests/test_noise.py``
+   * - T7
+     - scipy and pytest are not on a new machine, so the README's two
+       commands failed there.
+     - medium
+     - ``make f3db`` and ``make test`` install the pinned packages of
+       ``requirements.txt`` first.
+     - CI on a clean clone with an empty HOME
+   * - T8
+     - Every filter deck started from .ic and .nodeset, so nothing showed that
+       the CMFB and the clock generator come up by themselves.
+     - medium
+     - ``powerup`` runs the whole filter from a 1 us ramp of vdd with no
+       initial conditions.
+     - ``powerup`` at every corner, row ``powerup_time`` (at most 100 us)
+   * - T9
+     - ``cv`` never ran in CI.
+     - low
+     - ``cv`` prints the least and greatest ratio of the fitted coefficient to
+       (13b) over both temperature ends and every bias.
+     - rows ``cv_coefficient_low`` (0.8) and ``cv_coefficient_high`` (1.25)
+   * - T10
+     - THD moved with the instant at which the output was read inside p1,
+       because the converter's load ran on fixed pulses that did not follow
+       the filter's own clock delays.
+     - medium
+     - The load's sample and reset switches run on the filter's p1 and p2
+       lines, the output is read as p1 falls, and ``thd_spread_db`` prints the
+       THD spread over the last 40 ns before that instant.
+     - ``thd`` at every corner; ``tests/test_benchpost.py``
+   * - T11
+     - ``doc/benches.rst`` quoted a THD figure that the run did not give, and
+       R7 pointed to the README for CPU times.
+     - low
+     - The figures in ``doc/benches.rst`` name the run that made them.
+     - ``doc/benches.rst``
+
+Review of the changed plan
+--------------------------
+
+Cases P1 to P5 were found in the plan once budgets were added for the clock
+generator, the offset, the cascode bias and CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - CI CPU would pass 180 CPU-minutes once the power-up bench, the drawn
+       core and the banks come in.
+     - high
+     - The extracted core is simulated merged, THD takes one coherent period
+       and psr a least-squares fit over one ripple period (each within
+       0.06 dB of the longer record on the same raw files).
+     - ``doc/benches.rst`` CPU table from the CI run; ``.ci/run`` prints the
+       total
+   * - P2
+     - Parked banks between vcmo and vcmi would double the references' slow
+       mode.
+     - high
+     - Not built yet: the banks come with the control logic.
+     - pending (``banks``)
+   * - P3
+     - Offset is met by size, not by luck (see T3).
+     - medium
+     - As T3.
+     - As T3
+   * - P4
+     - The control logic had no write strobe, so a rewrite of the same code
+       was invisible.
+     - medium
+     - Not built yet.
+     - pending (``ctrl``)
+   * - P5
+     - Halving the OTA tail would not move the model's f3db enough to be a
+       model fault.
+     - medium
+     - Not built yet: the model fault comes with the model.
+     - pending (``fault_model``)
+
+Review of the clock generator, bias and bench changes
+-----------------------------------------------------
+
+The new clock generator, the cascode bias and the bench changes were given to one
+fresh reviewer with the specification and the changed plan. Cases C1 to C6 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - The 0.5 V plate of every sampling capacitor carries about 23% of its
+       gate capacitance to the substrate, charged to vcmi in p1 and dumped
+       into the summing node in p2, so OTA 1's noise reaches the output with
+       1.23 (a1 + a2)/a2, and a noise transfer without it reads 1.8 dB low.
+     - medium
+     - The p2 probes of the noise bench add the summing node's voltage
+       weighted by 0.23 of the branch ratios.
+     - ``noise`` at every corner. The suggested transistor check (1 mV at
+       OTA 1's input moving the output by 2.45 mV) was not run.
+   * - C2
+     - A 3 to 8 ns lag window is narrower than an inverter chain's spread
+       between fast and slow_hot.
+     - medium
+     - The lag window stays as the plan sets it. The new stages spread about
+       2.0 to 2.3 times from fast to slow_hot, and every corner and crossing
+       run lies inside 3 to 8 ns (3.37 to 6.71 ns) and 5 to 15 ns (5.74 to
+       13.05 ns), with margins of 12 to 16%, short of a fifth. More margin
+       would need the delays biased from a reference.
+     - ``clkgen`` at every corner and the crossings run
+   * - C3
+     - The level at which the OTA's gain has fallen 6 dB has no crossing
+       within 0.5 V a side at most corners, and a failed measure keeps its old
+       value.
+     - medium
+     - The ota bench searches outward from the common mode up to 1 V a side
+       against the running peak gain, prints ``swing_6db_v`` and the gain at
+       +-0.5 V, and exits with an error where the gain never falls 6 dB.
+     - ``ota`` at every corner
+   * - C4
+     - At ss, -40 C, vdd 3.6 V and vdd_dig 1.08 V the level shifter's margin
+       over its pMOS loads falls from 3 to about 1.8.
+     - low
+     - The pull-down gives about four times the load current at 1.08 V, ss
+       and -40 C with vdd at 3.0 V (an estimate of about three at 3.6 V was not
+       simulated as a ratio); the generator meets its rows at that crossing.
+     - crossing ``ss_high_vdd_low_dig`` in ``doc/crossings.rst``
+   * - C5
+     - The power-up polarity of the plan's latch did not match its gate
+       connections.
+     - low
+     - With clk low the latch gives p2 high and p1 low. The clkgen bench and
+       the filter decks set that state as a .nodeset, and ``powerup`` shows the
+       filter coming up without it.
+     - ``clkgen`` operating point; ``powerup`` at every corner
+   * - C6
+     - The converter's switches add load to the p1 and p2 lines that the
+       clkgen bench did not carry, and no run shows the margin between p1
+       falling and the output moving.
+     - low
+     - The filter benches carry the converter's switches on the p1 and p2
+       lines, since the load now runs on them. The clkgen bench does not, and
+       no run with the load clocked late was made; its edges keep 38% margin
+       against 3 ns.
+     - ``clkgen`` at every corner
