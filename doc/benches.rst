@@ -128,7 +128,12 @@ both is 0.2 dB. Those runs used the first clock generator and the schematic core
 Offset over 100 samples
 -----------------------
 
-OFFSET_MC_RESULT
+``make offset-mc OFFSET_JOBS=6`` ran the offset bench at typ with 100 fixed-seed
+mismatch samples (``signoff sim signoff/fromb.toml offset --corner typ --samples 100``
+on the committed sources, with the extracted core), and ``scripts/offset_mc.py``
+read each sample's signed output offset. The mean is -0.31 mV, the sigma 3.15 mV
+against the 4 mV budget, and the worst of the 100 samples 7.58 mV. The run is made
+once, outside CI.
 
 CPU time a run
 --------------
