@@ -4,6 +4,10 @@ vdd vdd 0 sin({vdd} 0.05 30k)
 vinp inp0 0 2.2
 vinn inn0 0 2.2
 
+* a mismatch sample at fast stopped at a falling clk edge with "timestep too small" at node
+* clk under reltol 1e-3, and all three ran through under 1e-4
+.option reltol=1e-4
+
 .include benches/filter.spice
 .include benches/start.spice
 

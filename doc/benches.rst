@@ -18,7 +18,8 @@ thirds of vdd and the clock generator in the state that a low clk gives
 (``benches/start.spice``), then runs for the recovery time shown before it
 measures. ``powerup`` starts from zero on every node.
 
-The simulator runs with ``method=gear reltol=1e-3`` and its default gmin. The
+The simulator runs with ``method=gear reltol=1e-3`` and its default gmin, and the
+psr deck at reltol 1e-4 (see the design notes). The
 first integrator's core is simulated from its extraction with each capacitor's
 units merged into one kit device (``make extract``).
 

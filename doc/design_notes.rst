@@ -196,3 +196,12 @@ Floor check on the extracted core
    of more than ten times, that is faster than f^-1/2. The band still stops at
    1 GHz, and the 1 to 100 GHz part, which would add some 70 uV to that probe,
    stays out.
+
+Timestep too small at fast after the new clock generator
+   With the redrawn generator and the default gmin, the whole sign-off run lost
+   psr fast sample 3 at 49.75 us, a falling clk edge, with "timestep too small"
+   at node ``clk``; a 2 ns largest step moved the stop to sample 2. No node of
+   the generator leaves its rail by more than 0.15 V there, and the cause was not
+   found. The psr deck runs at reltol 1e-4, under which all three fast samples
+   ran through, at about 2.2 times the CPU of a psr run. The other filter decks
+   stay at 1e-3 and are exposed to the same stop.
