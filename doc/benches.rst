@@ -19,7 +19,7 @@ thirds of vdd and the clock generator in the state that a low clk gives
 measures. ``powerup`` starts from zero on every node.
 
 The simulator runs with ``method=gear reltol=1e-3`` and its default gmin, and the
-psr deck at reltol 1e-4 (see the design notes). The
+psr deck at reltol 1e-4 where vdd is 3.6 V (see the design notes). The
 first integrator's core is simulated from its extraction with each capacitor's
 units merged into one kit device (``make extract``).
 
@@ -63,8 +63,9 @@ units merged into one kit device (``make extract``).
        the input common mode following the rail and the clock running
      - ``powerup_us`` (last exit of the output common mode from 10 mV and of
        the differential output from 2 mV of their final values, less the ramp
-       end)
-     - none, 119 us
+       end); outputs still moving over the last 10 us void the run, so a filter
+       that settles after about 70 us fails its 100 us row
+     - none, 79 us
    * - ``stability``
      - the filter frozen in p1 and in p2 after a transient and tied at DC
        (``fromb.phasedeck``); each OTA's differential and CMFB loops broken

@@ -202,6 +202,8 @@ Timestep too small at fast after the new clock generator
    psr fast sample 3 at 49.75 us, a falling clk edge, with "timestep too small"
    at node ``clk``; a 2 ns largest step moved the stop to sample 2. No node of
    the generator leaves its rail by more than 0.15 V there, and the cause was not
-   found. The psr deck runs at reltol 1e-4, under which all three fast samples
-   ran through, at about 2.2 times the CPU of a psr run. The other filter decks
-   stay at 1e-3 and are exposed to the same stop.
+   found. The psr deck runs at reltol 1e-4 where vdd is 3.6 V, under which all
+   three fast samples ran through, at about 2.2 times the CPU of a psr run. At
+   1e-4 on every corner psr alone took 92 CPU-minutes and CI 190, over its 180,
+   so the other corners and the other filter decks stay at 1e-3 and are exposed
+   to the same stop.

@@ -91,7 +91,7 @@ def offset(folder, start=12.5e-6, count=16):
     return {"offset_mv": abs(samples.mean()) * 1e3, "offset_drift_mv": drift * 1e3}
 
 
-def powerup(folder, ramp_end=1e-6, start=2e-6, stop=120e-6, common_band=10e-3, differential_band=2e-3,
+def powerup(folder, ramp_end=1e-6, start=2e-6, stop=80e-6, common_band=10e-3, differential_band=2e-3,
             final_count=20):
     """Time from the ramp's end until the output common mode and differential output stay near final."""
     plot = rawfile.read_plot(os.path.join(folder, "powerup.raw"), "tran")
