@@ -132,7 +132,8 @@ Offset over 100 samples
 
 ``make offset-mc OFFSET_JOBS=6`` ran the offset bench at typ with 100 fixed-seed
 mismatch samples (``signoff sim signoff/fromb.toml offset --corner typ --samples 100``
-on the committed sources, with the extracted core), and ``scripts/offset_mc.py``
+at commit 080552e, whose circuits and offset bench are those of 83a21ed, with the
+extracted core), and ``scripts/offset_mc.py``
 read each sample's signed output offset. The mean is -0.31 mV, the sigma 3.15 mV
 against the 4 mV budget, and the worst of the 100 samples 7.58 mV. The run is made
 once, outside CI.
@@ -144,8 +145,9 @@ Each run is one ngspice thread. ``scripts/bench_times.py`` takes the time of eac
 run from its run folder (from the deck's writing to the last file written), and
 ``.ci/run`` prints that table and the CPU time of the whole run.
 
-The figures below are from the CI run on a clean clone of the commit that added
-this section's text (``bash .ci/run`` with an empty HOME on the 8-core machine):
+The figures below are from the CI run on a clean clone of commit 83a21ed, whose
+benches and sources are the ones described here (``bash .ci/run`` with an empty HOME
+on the 8-core machine):
 17.8 minutes on 8 cores and 117.4 CPU-minutes in all (user time of everything that
 CI ran), of which the bench runs took 116.0 minutes.
 
