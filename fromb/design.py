@@ -25,6 +25,8 @@ FC = 100e3
 UNIT_PF = 0.089
 MIN_SAMPLING_UNITS = 7
 TOLERANCE = 0.005
+CODE_TOLERANCE = 0.01
+Q_TOLERANCE = 0.01
 GRID = np.linspace(1.0, FS / 2 - 1.0, 20001)
 
 
@@ -123,6 +125,56 @@ class Units:
     def total(self):
         return sum(dataclasses.astuple(self))
 
+    def at_code(self, code, banks):
+        """Units with the banks of the cutoff code joined to the integrating capacitors."""
+        return dataclasses.replace(self, integrating1=self.integrating1 + code * banks.bank1,
+                                   integrating2=self.integrating2 + code * banks.bank2)
+
+
+@dataclasses.dataclass(frozen=True)
+class Banks:
+    """Smaller bank of each integrator; the larger bank is twice it, so code n joins n of them."""
+    bank1: int
+    bank2: int
+
+
+def quality(ratios, fs=FS):
+    """Q of the pole pair, mapped to s by the impulse-invariant z = exp(sT)."""
+    pole = np.log(np.roots(ratios.denominator())[0].astype(complex)) * fs
+    return abs(pole) / (-2 * pole.real)
+
+
+def code_errors(units, banks, fc=FC, fs=FS):
+    """Relative -3 dB error against fc / (code + 1) and Q of every code."""
+    rows = []
+    for code in range(4):
+        ratios = units.at_code(code, banks).ratios()
+        f, _ = f3db(ratios, fs)
+        rows.append((code, f, f / (fc / (code + 1)) - 1.0, quality(ratios, fs)))
+    return rows
+
+
+def choose_banks(units, fc=FC, fs=FS):
+    """Bank sizes that put codes 01 to 11 at fc/2, fc/3 and fc/4 with Q of code 00.
+
+    Each integrator gets its own bank weight. Stepping both integrating capacitors by the
+    same factor would move the cutoff to 44, 29 and 21 kHz and Q to 0.65, because the
+    damping branch is large against a clock period; different weights in the two
+    integrators hold both with the damping branch unswitched.
+    """
+    q0 = quality(units.ratios(), fs)
+    best = None
+    for bank1 in range(units.integrating1 // 2, units.integrating1 + 1):
+        for bank2 in range(units.integrating2 // 2, units.integrating2 + 1):
+            banks = Banks(bank1, bank2)
+            rows = code_errors(units, banks, fc, fs)[1:]
+            key = max(max(abs(r[2]) / CODE_TOLERANCE, abs(r[3] / q0 - 1) / Q_TOLERANCE) for r in rows)
+            if best is None or key < best[0]:
+                best = (key, banks)
+    if best[0] > 1:
+        raise ValueError("no bank sizes meet the code tolerances")
+    return best[1]
+
 
 def round_to_units(ideal, fc=FC, fs=FS, max_integrating=48):
     """Smallest array, by total units, whose rounded ratios keep -3 dB within tolerance."""
@@ -168,6 +220,11 @@ def main(argv=None):
           f"coupling2 {units.coupling2}, damping2 {units.damping2}, total {units.total()} a side")
     print(f"rounded ratios: a1 = a2 = {rounded.a1:.5f}, b = {rounded.b:.5f}, d = {rounded.d:.5f}")
     print(f"pole radius {abs(poles[0]):.4f}, peak V1/Vout {np.max(np.abs(v1)) / np.max(np.abs(vout)):.3f}")
+    banks = choose_banks(units)
+    print(f"banks: integrator 1 {banks.bank1} and {2 * banks.bank1} units, "
+          f"integrator 2 {banks.bank2} and {2 * banks.bank2} units a side")
+    for code, f, error, q in code_errors(units, banks):
+        print(f"code {code:02b}: f3db {f / 1e3:.2f} kHz ({error * 100:+.2f}% from {FC / (code + 1) / 1e3:.2f}), Q {q:.3f}")
     print(f"f3db_khz = {f_units / 1e3:.3f}")
     print(f"gain_db = {gain_units:.4f}")
     print(f"f3db_error_pct = {abs(f_units / FC - 1) * 100:.3f}")

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -90,3 +91,33 @@ def test_schematics_carry_the_design_units():
         assert fingers("fromb_int2_core", f"MCF{side}") == units.integrating2
         assert fingers("fromb_int2_core", f"MSin{side}") == units.coupling2
         assert fingers("fromb_int2_core", f"MSfb{side}") == units.damping2
+
+
+def test_banks_hold_every_code_and_q():
+    units = design.Units(39, 7, 7, 16, 7, 7)
+    banks = design.choose_banks(units)
+    assert banks == design.Banks(31, 15)
+    rows = design.code_errors(units, banks)
+    q0 = rows[0][3]
+    for code, f, error, q in rows:
+        assert f == pytest.approx(100e3 / (code + 1), rel=design.CODE_TOLERANCE)
+        assert q == pytest.approx(q0, rel=design.Q_TOLERANCE)
+
+
+def test_equal_steps_lose_the_cutoff_and_q():
+    # both integrating capacitors stepped by their own size: 44 kHz and Q 0.65 at code 11
+    units = design.Units(39, 7, 7, 16, 7, 7)
+    code, f, error, q = design.code_errors(units, design.Banks(39, 16))[3]
+    assert f == pytest.approx(21.0e3, rel=0.01)
+    assert q < 0.66
+
+
+def test_quality_of_a_known_pair():
+    # poles at r exp(+-j theta) map to s = (ln r +- j theta) fs
+    r, theta = 0.8, 0.3
+    d = 2.0 - 2 * r * np.cos(theta)
+    # a2 sets the constant term 1 - d + a2 b to r^2
+    ratios = design.Ratios(a1=0.1, a2=r * r - 1 + d, b=1.0, d=d)
+    expected = np.hypot(np.log(r), theta) / (-2 * np.log(r))
+    assert design.quality(ratios) == pytest.approx(expected, rel=1e-9)
+
