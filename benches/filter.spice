@@ -16,5 +16,6 @@ rinn inn0 inn 500
 xinwirep inp 0 cparasitic c=100f
 xinwiren inn 0 cparasitic c=100f
 
-xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad
+* code 00: every bank parked
+xdut vdd vdd_dig 0 clk inp inn outp outn 0 0 vdd_dig vdd_dig fromb_biquad
 xload vdd 0 outp outn xdut.p1 xdut.p1b xdut.p2 xdut.p2b dsload

@@ -33,7 +33,7 @@ xinwiren inn 0 cparasitic c=100f
 xfbwirep fbp 0 cparasitic c=100f
 xfbwiren fbn 0 cparasitic c=100f
 
-xref vdd 0 vcmo vcmi fromb_ref
+xref vdd 0 vcmo vcmi tapg taps fromb_ref
 xbias vdd 0 vbp vbpc vbnc vbn fromb_bias
 xclk vdd vdd_dig 0 clk p1 p1b p1d p1db p2 p2b p2d p2db fromb_clkgen
 xdut vdd 0 inp inn fbp fbn sump sumn v1p v1n vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db fromb_int1_core

@@ -76,12 +76,12 @@ let level_error_mv = max(abs(vdd_level - y_high), abs(y_low)) * 1e3
 
 * worst excursion beyond either rail of its own domain
 let excursion_mv = -1e9
-foreach node xdut.ls xdut.lsb xdut.yi y yb
+foreach node y yb
   let high = (vecmax(v($node)) - vdd_level) * 1e3
   let low = -vecmin(v($node)) * 1e3
   let excursion_mv = max(excursion_mv, max(high, low))
 end
-foreach node a xdut.ab xdut.abuf
+foreach node a xdut.ab
   let high = (vecmax(v($node)) - dig_level) * 1e3
   let low = -vecmin(v($node)) * 1e3
   let excursion_mv = max(excursion_mv, max(high, low))

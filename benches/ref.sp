@@ -5,7 +5,13 @@ fromb_ref testbench: ratios, filter poles, supply ripple, power-up and switched 
 * supply with power-up ramp
 * the control section takes the ramp end (1 us) and tload as literal times
 vsup vdd 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
-xdut vdd 0 vcmo vcmi fromb_ref
+xdut vdd 0 vcmo vcmi tapg taps fromb_ref
+
+* both cutoff banks parked on the taps, as in the filter at code 00
+vout bankout 0 {vdd*22/33}
+vsum banksum 0 {vdd*5/33}
+xbank1 vdd 0 bankout bankout banksum banksum tapg taps 0 vdd 0 vdd vdd 0 vdd 0 fromb_bank1
+xbank2 vdd 0 bankout bankout banksum banksum tapg taps 0 vdd 0 vdd vdd 0 vdd 0 fromb_bank2
 
 * test currents for the filter impedances
 iprobe_o 0 vcmo dc 0 ac 0

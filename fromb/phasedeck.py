@@ -191,7 +191,7 @@ rinn inn0 inn 500
 xinwirep inp 0 cparasitic c=100f
 xinwiren inn 0 cparasitic c=100f
 
-xdut vdd vdd_dig 0 clk inp inn outp outn fromb_biquad_probe
+xdut vdd vdd_dig 0 clk inp inn outp outn 0 0 vdd_dig vdd_dig fromb_biquad_probe
 {load}
 {extra}
 {start}

@@ -20,6 +20,8 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=vcmo}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=vcmi}
+C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=tapg}
+C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=taps}
 C {sg13g2_pr/rppd.sym} 0 60 0 0 {name=R1
 w=1u
 l=19u
@@ -140,7 +142,7 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l21 sig_type=std_logic lab=upper10}
-C {devices/lab_pin.sym} 2800 90 0 0 {name=l22 sig_type=std_logic lab=tapo}
+C {devices/lab_pin.sym} 2800 90 0 0 {name=l22 sig_type=std_logic lab=tapg}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=R12
 w=1u
 l=19u
@@ -150,7 +152,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 290 0 0 {name=l23 sig_type=std_logic lab=tapo}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l23 sig_type=std_logic lab=tapg}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l24 sig_type=std_logic lab=middle1}
 C {sg13g2_pr/rppd.sym} 280 320 0 0 {name=R13
 w=1u
@@ -327,7 +329,7 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1400 550 0 0 {name=l55 sig_type=std_logic lab=middle16}
-C {devices/lab_pin.sym} 1400 610 0 0 {name=l56 sig_type=std_logic lab=tapi}
+C {devices/lab_pin.sym} 1400 610 0 0 {name=l56 sig_type=std_logic lab=taps}
 C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=R29
 w=1u
 l=19u
@@ -337,7 +339,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 810 0 0 {name=l57 sig_type=std_logic lab=tapi}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l57 sig_type=std_logic lab=taps}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l58 sig_type=std_logic lab=lower1}
 C {sg13g2_pr/rppd.sym} 280 840 0 0 {name=R30
 w=1u
@@ -392,7 +394,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l67 sig_type=std_logic lab=tapo}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l67 sig_type=std_logic lab=tapg}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l68 sig_type=std_logic lab=fo1}
 C {sg13g2_pr/rppd.sym} 280 1100 0 0 {name=R35
 w=0.5u
@@ -451,7 +453,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 1330 0 0 {name=l81 sig_type=std_logic lab=tapi}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l81 sig_type=std_logic lab=taps}
 C {devices/lab_pin.sym} 0 1390 0 0 {name=l82 sig_type=std_logic lab=vcmi}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 1360 0 0 {name=M2
 l=10u
