@@ -84,6 +84,15 @@ def psr(folder, start=30e-6, periods=1, ripple=30e3, amplitude=0.05):
             "drift_uv": abs(fit.drift) * 1e6, "fit_residual_uv": fit.residual * 1e6}
 
 
+def codeswitch(folder, start=75e-6, tone=25e3, amplitude=0.5):
+    """Gain at the tone from one coherent period of the output, against the source's amplitude."""
+    count = int(round(1 / tone / CLOCK_PERIOD))
+    samples = output_samples(os.path.join(folder, "codeswitch.raw"), start, count + 1)
+    result = spectrum.distortion(samples[:-1], 1, wrap=samples[-1])
+    return {"gain_25k_db": 20 * math.log10(result.fundamental / amplitude),
+            "thd_code11_dbc": result.thd_dbc}
+
+
 def offset(folder, start=12.5e-6, count=16):
     """Magnitude of the mean differential output over the last samples, in mV."""
     samples = output_samples(os.path.join(folder, "offset.raw"), start, count)
