@@ -476,8 +476,8 @@ module fromb_ctrl_tb;
         $display("checks = %0d", checks);
         $display("tone_checks = %0d", tone_checks);
         for (int k = 0; k < 4; k++)
-            $display("tone_gain_db_code%0d = %0.4f", k, tone_gain_db[k]);
-        $display("tone_error_db_max = %0.4f", tone_error_db_max);
+            $display("tone_gain_db_code%0d = %0.6f", k, tone_gain_db[k]);
+        $display("tone_error_db_max = %0.6f", tone_error_db_max);
         $display("failures_ready = %0d", failures_ready);
         $display("failures_banks = %0d", failures_banks);
         $display("failures_overlap = %0d", failures_overlap);
