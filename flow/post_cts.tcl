@@ -1,0 +1,5 @@
+# the SDC sets propagated clocks once the tree is built
+set ::clock_tree_built 1
+source $::env(FROMB_SDC)
+repair_timing_helper
+detailed_placement
