@@ -12,7 +12,7 @@ NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists design f3db thd psr noise cv test signoff crossings clean
+.PHONY: all deps netlists design f3db thd psr noise cv logic flow test signoff crossings clean
 
 all: netlists
 
@@ -42,6 +42,15 @@ noise: deps netlists
 
 cv: deps build/netlist/fromb_capunit.spice
 	$(PYTHON) scripts/cv.py --corner $(CORNER)
+
+# fromb_ctrl: testbench around the model and reset test, then the stock flow
+LOGIC_MODEL ?= tests/cases/fromb_model_standin.sv
+
+logic: deps
+	$(PYTHON) scripts/logic.py --model $(LOGIC_MODEL)
+
+flow: deps
+	$(PYTHON) scripts/flow.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests

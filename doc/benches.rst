@@ -97,6 +97,17 @@ units merged into one kit device (``make extract``).
        levels, poles, non-overlap, lag, edges and ``excursion_mv`` (the worst
        node of the generator beyond a rail)
      -
+   * - ``logic``
+     - the testbench of ``fromb_ctrl`` around the filter model in Verilator and
+       the reset test in Icarus, once (``doc/logic.rst``)
+     - ``failures``, ``unknowns``, ``unknown_state``
+     -
+   * - ``flow``
+     - ``fromb_ctrl`` through the stock OpenROAD flow, timed after routing at
+       the slow and fast library corners, once (``doc/logic.rst``)
+     - ``setup_slack_ns``, ``hold_slack_ns``, ``violations``,
+       ``electrical_violations``
+     -
    * - ``transfer``
      - the drawn core of integrator 1 between its neighbours on transistors
        (``signoff/fromb_int1_core.toml``), four legs of six periods at

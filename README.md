@@ -63,7 +63,9 @@ samples it as p1 falls.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic,
 Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest and
-matplotlib, installed by the make targets), and the sign-off command `signoff`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
+matplotlib, installed by the make targets), and the sign-off command `signoff`.
+The logic needs Verilator, Icarus Verilog and the stock OpenROAD flow under
+`$FLOW_HOME` (`make logic`, `make flow`). Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`.
 
 ## Getting started
@@ -159,3 +161,4 @@ from the GDS that `make layout` writes.
 - `doc/design_review.rst`: the review of the plan and the test or run that covers
   each case.
 - `doc/crossings.rst`: the blocks at the crossings of the specification's ranges.
+- `doc/logic.rst`: `fromb_ctrl`, the cutoff control, with its benches and its flow.
