@@ -107,3 +107,22 @@ $(INT1_EXTRACTED): $(INT1_GDS) $(NETLIST_DIR)/fromb_int1_core.spice scripts/merg
 
 layout-png: $(INT1_GDS)
 	$(PYTHON) scripts/layout_png.py $(INT1_GDS) doc/layout.png
+
+# fromb_ctrl as a d_cosim model for ngspice, and a short deck that runs it
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+COSIM := build/cosim/fromb_ctrl_cosim.so
+
+.PHONY: cosim cosim-deck
+
+cosim: $(COSIM)
+
+cosim-deck: $(COSIM)
+	ngspice -b tests/cases/fromb_ctrl_cosim.cir
+
+# vlnggen works in the current folder, names the object after the first .v file and exits 0 on a
+# Verilator error, so the recipe checks for a fresh object
+$(COSIM): rtl/fromb_ctrl_cosim.v rtl/fromb_ctrl.sv
+	@mkdir -p $(dir $@)
+	rm -rf $@ $(dir $@)fromb_ctrl_cosim_obj_dir
+	cd $(dir $@) && ngspice $(VLNGGEN) ../../rtl/fromb_ctrl_cosim.v ../../rtl/fromb_ctrl.sv
+	@test -s $@ || { echo "vlnggen wrote no $@" >&2; exit 1; }

@@ -263,3 +263,18 @@ cells (23 flip-flops, 1631 um2). The routed block holds 96 cells and 946 fillers
 on a die of 108.7 um by 108.7 um, at 36% of the core. The run was
 ``signoff sim signoff/fromb.toml flow --corner typ`` at commit 990e22c, and took
 1.1 CPU-minutes.
+
+Simulation in ngspice
+---------------------
+
+``make cosim`` builds ``build/cosim/fromb_ctrl_cosim.so`` with ngspice's
+``vlnggen`` and Verilator, for the XSPICE model ``d_cosim``. Because ``vlnggen``
+orders the ports by itself, ``rtl/fromb_ctrl_cosim.v`` wraps ``fromb_ctrl`` in one
+input vector (``fc_sel[1]``, ``fc_sel[0]``, ``fc_load``, ``rst_n``, ``clk``) and one
+output vector (``ready``, ``bank_park[1]``, ``bank_park[0]``, ``bank_join[1]``,
+``bank_join[0]``), and ``d_cosim`` takes the first node of each as its most
+significant bit. ``make cosim-deck`` runs ``tests/cases/fromb_ctrl_cosim.cir``,
+which resets the block, writes code 01 at 5 us with a 2 MHz clock through
+``adc_bridge`` and ``dac_bridge`` at 1.2 V, and prints the bank lines and
+``ready`` around the load edge (6.5 us) and 256 periods after it.
+``tests/test_cosim.py`` checks those lines.

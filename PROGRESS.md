@@ -18,7 +18,11 @@
   (DRC 0, unrouted 0, antenna 0), electrical_violations = 0. clk constrained at 50 MHz.
   `signoff sim signoff/fromb.toml flow --corner typ` (commit 990e22c): 1.1 CPU-minutes, 53 s wall.
 - Own rows in signoff/fromb.toml: logic_reset_registers (logic.unknown_state), flow_electrical.
-- pytest: tests/test_simlog.py, tests/test_flowreport.py, tests/test_logic_script.py.
+- pytest: tests/test_simlog.py, tests/test_flowreport.py, tests/test_logic_script.py, tests/test_cosim.py.
+- d_cosim: `make cosim` builds build/cosim/fromb_ctrl_cosim.so (ngspice vlnggen + Verilator, 9 s CPU) from
+  the vector wrapper rtl/fromb_ctrl_cosim.v (d_cosim takes a vector's first node as its MSB);
+  `make cosim-deck` runs tests/cases/fromb_ctrl_cosim.cir (reset, write 01 at 5 us, 2 MHz clk) and prints
+  park0 opening at 7 us, join0 closing at 7.5 us, ready at 134.5 us; tests/test_cosim.py checks it.
 - doc/logic.rst: ports, registers, write timing, ready count, reset values, bench and flow figures.
 
 ## Missing
@@ -31,4 +35,5 @@
     make deps
     make logic                     # or: signoff sim signoff/fromb.toml logic --corner typ
     make flow                      # or: signoff sim signoff/fromb.toml flow --corner typ
-    python3 -m pytest -q tests/test_simlog.py tests/test_flowreport.py tests/test_logic_script.py
+    make cosim-deck
+    python3 -m pytest -q tests/test_simlog.py tests/test_flowreport.py tests/test_logic_script.py tests/test_cosim.py
