@@ -125,7 +125,7 @@ park closes one period later. Join and park of one bank are never high together.
 
 ``ready`` rises exactly 256 clk periods after the load edge (128 us at 2 MHz). The
 count covers the references' settling after a bank change and exceeds the 200
-periods that the plan asks after reset. After reset the count starts when the
+periods after reset that the Fromb architecture sets (section Blocks). After reset the count starts when the
 reset synchroniser releases, so ``ready`` rises on the 258th rising edge of
 ``clk`` after ``rst_n`` rises. A rewrite of the same code drops ``ready`` and
 restarts the count like any other write, and a write during the count restarts
@@ -217,13 +217,13 @@ ihp-sg13g2 platform, up to detailed routing, in a build folder of its own
 (``WORK_HOME`` and ``FLOW_VARIANT``). ``flow/config.mk`` sets:
 
 - ``CORNERS = slow fast`` with the platform's ``SLOW_LIB_FILES`` (1.08 V, 125 C)
-  and ``FAST_LIB_FILES`` (1.32 V, -40 C), and a hold margin of 0.1 ns;
+  and ``FAST_LIB_FILES`` (1.32 V, -40 C), and a hold margin of 0.1 ns
 - ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 100``, because Liberty's
-  fanout limit of 8 binds the clock tree too;
+  fanout limit of 8 binds the clock tree too
 - ``SKIP_CTS_REPAIR_TIMING = 1`` and a ``POST_CTS_TCL`` that sources the SDC
-  again with the tree built, repairs timing and legalises;
+  again with the tree built, repairs timing and legalises
 - tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a global
-  routing layer adjustment of 0.3;
+  routing layer adjustment of 0.3
 - fillers without decaps (``sg13g2_fill_1``, ``sg13g2_fill_2``), placed before
   detailed routing so that the router checks them.
 

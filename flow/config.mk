@@ -9,7 +9,7 @@ export VERILOG_FILES = $(abspath $(FROMB_FLOW)/../rtl/fromb_ctrl.sv)
 export SDC_FILE = $(FROMB_SDC)
 export SYNTH_HDL_FRONTEND = slang
 
-# repair at both library corners; SLOW_LIB_FILES and FAST_LIB_FILES are the platform's
+# repair at both library corners, from the platform's SLOW_LIB_FILES and FAST_LIB_FILES
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
