@@ -11,14 +11,13 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from fromb import cvfit, rawfile  # noqa: E402
+from fromb import cvfit, direct, rawfile  # noqa: E402
 
 CELL = "fromb_capunit"
 PLATE = 0.5
@@ -36,45 +35,6 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
 
 class BenchError(RuntimeError):
     pass
-
-
-def direct_setup(corner, folder):
-    """Header, netlist and start-up file for a run outside signoff, equal to what signoff supplies."""
-    limits = tomllib.loads((ROOT / "signoff/fromb.limits.toml").read_text())
-    config = tomllib.loads((ROOT / "signoff/fromb.toml").read_text())
-    corners = {entry["name"]: entry for entry in limits.get("corner", [])}
-    if corner not in corners:
-        raise BenchError(f"corner {corner!r} is not one of {', '.join(corners)}")
-    entry = corners[corner]
-    process = entry["process"]
-
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit = Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice")
-    models = kit / "models"
-    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
-                "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}",
-                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
-    lines = [f"* {corner}"]
-    lines += [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib",
-              f".option seed=1 {config.get('spice', {}).get('options', '')}".rstrip(),
-              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
-    header = folder / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-
-    netlist = ROOT / "build/netlist" / f"{CELL}.spice"
-    schematic = ROOT / "xschem" / f"{CELL}.sch"
-    if not netlist.exists() or netlist.stat().st_mtime < schematic.stat().st_mtime:
-        raise BenchError(f"{netlist.relative_to(ROOT)} is missing or older than its schematic; "
-                         f"run make {netlist.relative_to(ROOT)}")
-
-    # kit start-up file with one thread, as under signoff
-    init = (kit / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
-    environment.pop("SPICE_USERINIT_DIR", None)
-    return header, netlist, environment
 
 
 def deck(header, netlist):
@@ -158,7 +118,7 @@ def main():
     else:
         folder = ROOT / "build/cv" / arguments.corner
         folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, environment = direct_setup(arguments.corner, folder)
+        header, netlist, environment = direct.setup(ROOT, arguments.corner, folder, [CELL])
     if shutil.which("ngspice", path=environment.get("PATH")) is None:
         raise BenchError("ngspice is not on the PATH")
 
@@ -180,6 +140,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, rawfile.RawFileError, cvfit.CvError, OSError, KeyError) as error:
+    except (BenchError, direct.SetupError, rawfile.RawFileError, cvfit.CvError, OSError, KeyError) as error:
         print(f"cv failed: {error}", file=sys.stderr)
         sys.exit(1)
