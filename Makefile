@@ -12,7 +12,7 @@ NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists design f3db thd psr noise cv test signoff crossings clean
+.PHONY: all deps netlists design f3db thd psr noise cv sweep test signoff crossings clean
 
 all: netlists
 
@@ -42,6 +42,10 @@ noise: deps netlists
 
 cv: deps build/netlist/fromb_capunit.spice
 	$(PYTHON) scripts/cv.py --corner $(CORNER)
+
+# model THD over amplitude and supply, outside CI
+sweep: deps build/netlist/fromb_capunit.spice build/netlist/fromb_ota.spice build/netlist/fromb_bias.spice
+	$(PYTHON) scripts/sweep.py --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -67,7 +67,7 @@ def ngspice(folder, name, text, environment=None):
     return done.stdout
 
 
-def ota(folder, header, netlist, environment=None):
+def run_ota(folder, header, netlist, environment=None):
     text = ngspice(folder, "ota_fit", compose("benches/ota_fit.sp", header, netlist), environment)
     return modelfit.read_ota_log(text)
 
@@ -95,7 +95,7 @@ def cv_deck(header, netlist, bias, plate):
     return "\n".join(lines) + "\n", voltages
 
 
-def cv(folder, header, netlist, vdd, environment=None):
+def run_cv(folder, header, netlist, vdd, environment=None):
     """C-V fit of the unit capacitor at the bias that vdd gives, and its bottom-plate share."""
     bias, plate = modelfit.capacitor_bias(vdd)
     text, voltages = cv_deck(header, netlist, bias, plate)
@@ -112,10 +112,39 @@ def cv(folder, header, netlist, vdd, environment=None):
     return modelfit.capacitor(voltages, curve, bias, bottom)
 
 
-def f3db(folder, header, netlist, environment=None):
+def run_f3db(folder, header, netlist, environment=None):
     """The f3db bench on transistors, read as its own post step reads it."""
     path = os.path.join(folder, "f3db.raw")
     if os.path.exists(path):
         os.remove(path)
     ngspice(folder, "f3db", compose("benches/f3db.sp", header, netlist), environment)
     return benchpost.f3db(folder)
+
+
+def fit(folder, header, netlist, vdd, environment=None):
+    """Block runs and the parameters they give, with the figures to print."""
+    ota = run_ota(folder, header, netlist, environment)
+    profile = modelfit.gain_profile(ota.levels, ota.gains_db, ota.gain_db)
+    cv, bottom_share = run_cv(folder, header, netlist, vdd, environment)
+    parameters = modelfit.parameters(ota, profile, cv, bottom_share, vdd)
+    figures = {
+        "ota_gain_db": profile.gain_db,
+        "ota_droop_db_per_v2": profile.droop_db,
+        "ota_droop_rms_db": profile.rms_error_db,
+        "ota_gbw_mhz": ota.gbw_hz / 1e6,
+        "ota_beta_bench": ota.beta,
+        "ota_input_pf": parameters.OTA_INPUT_CAP * 1e12,
+        "ota_swing_v": profile.swing,
+        "swing_low_v": parameters.SWING_LOW,
+        "swing_high_v": parameters.SWING_HIGH,
+        "vocm_v": ota.vocm,
+        "cv_bias_v": cv.bias,
+        "cv_c0_ff": cv.c0 * 1e15,
+        "cv_a1": cv.a1,
+        "cv_a2": cv.a2,
+        "cv_bottom_share": bottom_share,
+    }
+    for name, beta in modelfit.feedback_factors(parameters).items():
+        figures[name] = beta
+        figures[name.replace("beta", "settle_error_ppm")] = modelfit.settling_error(beta, parameters) * 1e6
+    return parameters, figures

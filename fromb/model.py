@@ -131,11 +131,18 @@ def tone(executable, amplitude, frequency=TONE, periods=TONE_PERIODS, start=TONE
     return spectrum.distortion(differential[:-1], periods, wrap=differential[-1])
 
 
-def tone_at_output(executable, output_vpp, frequency=TONE, probe_vpp=0.2, code=0):
-    """Distortion with the input set so that the output fundamental is output_vpp, from a small probe tone."""
+def tone_gain(executable, frequency=TONE, probe_vpp=0.2, code=0):
+    """Gain of the differential output at frequency, from a small probe tone."""
     probe = tone(executable, probe_vpp, frequency, code=code)
     gain = 2 * probe.fundamental / probe_vpp
     if not gain > 0:
         raise ModelError("the probe tone gave no output")
+    return gain
+
+
+def tone_at_output(executable, output_vpp, frequency=TONE, gain=None, code=0):
+    """Distortion with the input set so that a linear filter would give output_vpp, and that input in Vpp."""
+    if gain is None:
+        gain = tone_gain(executable, frequency, code=code)
     result = tone(executable, output_vpp / gain, frequency, code=code)
     return result, output_vpp / gain

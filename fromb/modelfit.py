@@ -72,7 +72,9 @@ def gain_profile(levels, gains_db, gain_db, drop_db=SWING_DROP_DB):
     """Output limit a side, where the gain is drop_db below gain_db, and the droop in dB/V^2 inside it.
 
     The limit is the first crossing, interpolated linearly; the droop is the least-squares
-    k of gain_db - k level^2 over the points inside the limit.
+    k of gain_db - k level^2 over the points inside the limit. A point above gain_db counts
+    as no drop, because at slow one half's output conductance can cross zero and peak the
+    differential gain, which the model does not take as extra gain.
     """
     levels = np.asarray(levels, dtype=float)
     gains_db = np.asarray(gains_db, dtype=float)
@@ -92,7 +94,7 @@ def gain_profile(levels, gains_db, gain_db, drop_db=SWING_DROP_DB):
     swing = float(x1 + (g1 - floor) * (x2 - x1) / (g1 - g2))
 
     inside = levels[:index]
-    drop = gain_db - gains_db[:index]
+    drop = np.maximum(gain_db - gains_db[:index], 0.0)
     droop = float(np.sum(drop * inside ** 2) / np.sum(inside ** 4))
     residual = drop - droop * inside ** 2
     return GainProfile(float(gain_db), swing, droop, float(np.sqrt(np.mean(residual ** 2))))

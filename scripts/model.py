@@ -17,39 +17,10 @@ from fromb import (blockruns, cvfit, model, modelfit, phasedeck, rawfile, spectr
 THD_OUTPUT_VPP = 2.0
 
 
-def fit(folder, header, netlist, vdd, environment=None):
-    """Block runs and the parameters they give, with the figures to print."""
-    ota = blockruns.ota(folder, header, netlist, environment)
-    profile = modelfit.gain_profile(ota.levels, ota.gains_db, ota.gain_db)
-    cv, bottom_share = blockruns.cv(folder, header, netlist, vdd, environment)
-    parameters = modelfit.parameters(ota, profile, cv, bottom_share, vdd)
-    figures = {
-        "ota_gain_db": profile.gain_db,
-        "ota_droop_db_per_v2": profile.droop_db,
-        "ota_droop_rms_db": profile.rms_error_db,
-        "ota_gbw_mhz": ota.gbw_hz / 1e6,
-        "ota_beta_bench": ota.beta,
-        "ota_input_pf": parameters.OTA_INPUT_CAP * 1e12,
-        "ota_swing_v": profile.swing,
-        "swing_low_v": parameters.SWING_LOW,
-        "swing_high_v": parameters.SWING_HIGH,
-        "vocm_v": ota.vocm,
-        "cv_bias_v": cv.bias,
-        "cv_c0_ff": cv.c0 * 1e15,
-        "cv_a1": cv.a1,
-        "cv_a2": cv.a2,
-        "cv_bottom_share": bottom_share,
-    }
-    for name, beta in modelfit.feedback_factors(parameters).items():
-        figures[name] = beta
-        figures[name.replace("beta", "settle_error_ppm")] = modelfit.settling_error(beta, parameters) * 1e6
-    return parameters, figures
-
-
 def main():
     header, netlist, folder = phasedeck.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    parameters, figures = fit(folder, header, netlist, vdd)
+    parameters, figures = blockruns.fit(folder, header, netlist, vdd)
 
     with tempfile.TemporaryDirectory(prefix="fromb_model_") as build:
         executable = model.build(parameters, build)
@@ -63,7 +34,7 @@ def main():
     figures["thd_2vpp_output_vpp"] = 2 * distortion.fundamental
     figures["thd_2vpp_input_vpp"] = input_vpp
 
-    transistors = blockruns.f3db(folder, header, netlist)
+    transistors = blockruns.run_f3db(folder, header, netlist)
     figures["transistor_f3db_khz"] = transistors["f3db_khz"]
     figures["transistor_gain_db"] = transistors["gain_db"]
     figures["f3db_error_pct"] = abs(model_f3db / 1e3 - transistors["f3db_khz"]) / transistors["f3db_khz"] * 100
