@@ -91,7 +91,8 @@ def run(executable, **stimulus):
     arguments = [executable] + [f"{key}={value}" for key, value in stimulus.items()]
     done = subprocess.run(arguments, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if done.returncode != 0:
-        raise ModelError(f"model run failed (exit {done.returncode}): {done.stderr.strip()[:400]}")
+        said = " ".join((done.stderr.strip() + " " + done.stdout.strip()[-400:]).split())
+        raise ModelError(f"model run failed (exit {done.returncode}): {said[:600]}")
     return parse_samples(done.stdout, int(stimulus.get("count", 70)))
 
 
