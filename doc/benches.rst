@@ -89,6 +89,14 @@ units merged into one kit device (``make extract``).
        1.64, 1.70 and 1.74 V (``fromb.cvfit``)
      - coefficients beside (13b), (15a) and (15b)
      -
+   * - ``model``
+     - ``benches/ota_fit.sp`` and a C-V sweep of ``fromb_capunit`` at the
+       corner, the real-number model built from their fit in Verilator with the
+       step of ``f3db`` and a 25 kHz tone, then ``benches/f3db.sp`` again on
+       transistors (``doc/model.rst``)
+     - ``f3db_error_pct``, ``thd_2vpp_dbc``, ``ota_swing_v`` and every fitted
+       parameter
+     - 15 us, 30 us
    * - ``ota``, ``ref``, ``clkgen``
      - block benches of ``fromb_ota`` with ``fromb_bias``, ``fromb_ref`` and
        ``fromb_clkgen``

@@ -80,7 +80,8 @@ Run the tests of the measurement code:
 Both install the pinned Python packages first. `make thd CORNER=fast AMP=1.0`,
 `make psr`, `make noise` and `make cv CORNER=slow` run the other benches,
 `make layout extract` draws the first integrator's core and writes its merged
-extraction, and `make signoff` runs the whole sign-off. `make offset-mc` (100 offset
+extraction, `make sweep CORNER=typ` runs the real-number model over amplitude and
+supply, and `make signoff` runs the whole sign-off. `make offset-mc` (100 offset
 samples) and `make crossings` run outside CI.
 
 ## Results
@@ -159,3 +160,5 @@ from the GDS that `make layout` writes.
 - `doc/design_review.rst`: the review of the plan and the test or run that covers
   each case.
 - `doc/crossings.rst`: the blocks at the crossings of the specification's ranges.
+- `doc/model.rst`: the real-number model, its fit, its agreement with the
+  transistors and the sweep.
