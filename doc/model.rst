@@ -75,8 +75,9 @@ integrator's signal charge is shared with it and the output scales down (by
 charge, so the output does not move. Bank changes are taken at each clock edge,
 after that edge's phase. A bank with ``bank_join`` and ``bank_park`` both high
 shorts its integrators to the ladder: the model calls ``$error``, sets its
-``shorted`` flag and counts the event in ``short_count``, and it ties both
-integrators' outputs to vcmo and their summing nodes to vcmi.
+``shorted`` flag and counts the clock edges at which it is seen in
+``short_count``, and it ties both integrators' outputs to vcmo and their summing
+nodes to vcmi. Verilator stops at the ``$error``, Icarus prints it and runs on.
 
 Ports
 -----

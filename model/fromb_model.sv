@@ -1,5 +1,3 @@
-// real-number model of the fromb biquad, one update at each edge of clk
-
 module fromb_model #(
   parameter real VDD = 3.3,
   parameter real INPUT_COMMON = 2.2,
