@@ -1,4 +1,4 @@
-fromb_ota fit for the model: gain, loaded bandwidth, feedback factor and gain against output common mode
+fromb_ota fit for the model: gain, loaded bandwidth, feedback factor and gain against output level
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -110,7 +110,6 @@ alter vinjp acmag = 0.5
 alter vinjn acmag = 0.5
 set tie_p0 = "$&tran1.tie_p"
 set tie_n0 = "$&tran1.tie_n"
-set tie_cm0 = "$&tran1.tie_cm"
 let floor_value = ac1.dc_gain_db - 12
 set floor_db = "$&floor_value"
 set step_index = 1
@@ -129,31 +128,6 @@ while $step_index le 40
   end
   let next_index = $step_index + 1
   set step_index = "$&next_index"
-end
-
-* the same with both outputs moved together, for each side's own limit
-alter vtiep dc = $tie_p0
-alter vtien dc = $tie_n0
-foreach direction 1 -1
-  set step_index = 1
-  while $step_index le 40
-    let level = 0.025 * $step_index * $direction
-    set level_text = "$&level"
-    let tie_p_step = $tie_p0 + level
-    let tie_n_step = $tie_n0 + level
-    let tie_cm_step = $tie_cm0 + level
-    alter vtiep dc = $&tie_p_step
-    alter vtien dc = $&tie_n_step
-    alter vtiecm dc = $&tie_cm_step
-    ac lin 1 10 10
-    let level_gain_db = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
-    echo "common $level_text gain $&level_gain_db"
-    if level_gain_db lt $floor_db
-      break
-    end
-    let next_index = $step_index + 1
-    set step_index = "$&next_index"
-  end
 end
 
 .endc

@@ -15,6 +15,7 @@
   | fast | 0.182 | 100.360 | 100.178 | -70.4 | 0.529 | 3m02s |
 
   CPU is over the 2.5 min aim: the transistors' f3db deck alone takes 2.3 to 2.7 min.
+  (Times measured before the unused common-mode sweep left benches/ota_fit.sp; figures unchanged at typ.)
 - Rows `model_swing` (min 0.25 V, every corner) and `model_swing_typ` (min 0.5 V, typ) on `model.ota_swing_v`.
 - Fault `tests/faults/bias_pcascode_replica.patch` (p cascode replica M7 of fromb_bias at half width):
   on a copy with `make netlists`, `signoff sim ... model --corner typ` gave ota_swing_v 0.459 V
