@@ -12,7 +12,8 @@ NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists design f3db thd psr noise cv logic flow test signoff crossings clean
+.PHONY: all deps netlists design f3db thd psr noise cv sweep logic flow test signoff crossings clean
+
 
 all: netlists
 
@@ -51,6 +52,10 @@ logic: deps
 
 flow: deps
 	$(PYTHON) scripts/flow.py
+
+# model THD over amplitude and supply, outside CI
+sweep: deps build/netlist/fromb_capunit.spice build/netlist/fromb_ota.spice build/netlist/fromb_bias.spice
+	$(PYTHON) scripts/sweep.py --corner $(CORNER)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

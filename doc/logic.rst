@@ -81,10 +81,10 @@ Registers
      - ``clk``
      - 00, 11
      - bank lines, registered
-   * - ``count[7:0]``, ``ready``
+   * - ``count[7:0]``, ``settled``, ``toggle_done``
      - ``clk``
-     - 0, 0
-     - settling count
+     - 0, 0, 0
+     - settling count, and the write toggle's last stage that masks ``ready``
 
 Every register is cleared asynchronously, so the outputs take their reset values
 (``bank_join`` 00, ``bank_park`` 11, ``ready`` 0, code 00) as soon as ``rst_n``
@@ -109,7 +109,7 @@ park closes one period later. Join and park of one bank are never high together.
    * - L
      - join 0, park 1
      - join 1, park 0
-     - falls
+     - low since ``fc_load`` rose
    * - L + 1
      - park opens
      - join opens
@@ -123,7 +123,9 @@ park closes one period later. Join and park of one bank are never high together.
      -
      - rises
 
-``ready`` rises exactly 256 clk periods after the load edge (128 us at 2 MHz). The
+``ready`` falls as ``fc_load`` rises, through one gate from the write toggle, and
+stays low while ``clk`` is stopped, so a write is never followed by a stale ``ready``.
+It rises exactly 256 clk periods after the load edge (128 us at 2 MHz). The
 count covers the references' settling after a bank change and exceeds the 200
 periods after reset that the Fromb architecture sets (section Blocks). After reset the count starts when the
 reset synchroniser releases, so ``ready`` rises on the 258th rising edge of
@@ -137,8 +139,6 @@ The microcontroller must keep these rules:
   ``fc_load``.
 - Writes are at least 4 clk periods apart, counted with ``clk`` running, so the
   holding register is still when the code register loads it.
-- ``ready`` falls only at the load edge, so it must be read no earlier than 3 clk
-  periods (1.5 us at 2 MHz) after a write.
 - A write while ``rst_n`` is low is lost. ``fc_load`` must be low when ``rst_n``
   rises. A write in the first two clk periods after ``rst_n`` rises is taken once
   the synchroniser has left reset.

@@ -84,19 +84,34 @@ module fromb_ctrl #(
 
     // settling count
     logic [COUNT_BITS-1:0] count;
+    logic                  settled;
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            count <= '0;
-            ready <= 1'b0;
+            count   <= '0;
+            settled <= 1'b0;
         end else if (load) begin
-            count <= '0;
-            ready <= 1'b0;
-        end else if (!ready) begin
+            count   <= '0;
+            settled <= 1'b0;
+        end else if (!settled) begin
             count <= count + 1'b1;
             if (count == COUNT_BITS'(SETTLE_PERIODS - 1))
-                ready <= 1'b1;
+                settled <= 1'b1;
         end
     end
+
+    // ready drops as soon as fc_load rises, not three clk periods later, and stays low
+    // while clk is stopped. The mask clears one period after settled has, so ready cannot
+    // glitch high at the load edge.
+    logic toggle_done;
+
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync)
+            toggle_done <= 1'b0;
+        else
+            toggle_done <= toggle_seen;
+    end
+
+    assign ready = settled & ~(write_toggle ^ toggle_done);
 
 endmodule

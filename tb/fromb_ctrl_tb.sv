@@ -187,7 +187,7 @@ module fromb_ctrl_tb;
     endfunction
 
     function automatic logic ready_ref();
-        return settle_edges >= SETTLE_PERIODS;
+        return settle_edges >= SETTLE_PERIODS && pending == 0;
     endfunction
 
     // checks against the reference and the bank rules
