@@ -207,3 +207,36 @@ Timestep too small at fast after the new clock generator
    1e-4 on every corner psr alone took 92 CPU-minutes and CI 190, over its 180,
    so the other corners and the other filter decks stay at 1e-3 and are exposed
    to the same stop.
+
+Cutoff banks and their control
+------------------------------
+
+Banks slowing every filter run by half
+   The first banks carried a transmission gate on each plate for both joining
+   and parking, and the first level shifter had input buffers, a latch and three
+   output inverters, 112 PSP instances in all. Every filter transient then took
+   1.38 to 1.5 times as long (f3db at typ 229 s against 165 s). The join switch
+   on the 2.2 V plate keeps only its pMOS, which still has 1.7 V of gate drive at
+   the lowest output of the 2 Vpp row, the park switches are one device a plate,
+   and the level shifter takes its outputs straight from the latch (six devices,
+   10.5 ns at slow_hot). The banks and shifters now add 64 instances.
+
+Logic that never drove its outputs
+   Under d_cosim with Icarus (``simulation="ivlng"``) every output stayed at 0,
+   even for a plain inverter, with no message. The Verilator route
+   (``vlnggen``) works. vlnggen names its library after the first ``.v`` file
+   and writes a hidden ``.so`` when it is given only ``.sv`` files, so the
+   wrapper is a ``.v`` file.
+
+Code-switch run twice as slow as the filter
+   With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1, which
+   doubled the code-switch run (7.7 s of CPU a simulated microsecond against
+   4.2 s). ``set xtrtol=7`` keeps the default of every other transient bench. The
+   25 kHz gain at code 11 read -2.904 dB with the lowered tolerance and -2.906 dB
+   with the default.
+
+Stale ready after a write
+   ``ready`` fell only when the synchronised write reached the code register,
+   three clk periods after ``fc_load``, and not at all while clk was stopped.
+   It is now masked by the write toggle against the toggle's last clk-domain
+   stage.

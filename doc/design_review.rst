@@ -269,8 +269,9 @@ generator, the offset, the cascode bias and CI.
      - Parked banks between vcmo and vcmi would double the references' slow
        mode.
      - high
-     - Not built yet: the banks come with the control logic.
-     - pending (``banks``)
+     - The banks are parked on the ladder's unfiltered 2/3 and 0.152 taps
+       (see B1 to B8 for their review).
+     - ``ref`` and ``powerup`` carry the parked banks at every corner
    * - P3
      - Offset is met by size, not by luck (see T3).
      - medium
@@ -280,14 +281,17 @@ generator, the offset, the cascode bias and CI.
      - The control logic had no write strobe, so a rewrite of the same code
        was invisible.
      - medium
-     - Not built yet.
-     - pending (``ctrl``)
+     - ``fromb_ctrl`` captures ``fc_sel`` on ``fc_load`` and carries a toggle
+       into the clk domain, so a rewrite is seen and both bits load together.
+     - ``logic``: rewrites, every code transition, 01 to 10 at the least write
+       spacing, resets
    * - P5
      - Halving the OTA tail would not move the model's f3db enough to be a
        model fault.
      - medium
-     - Not built yet: the model fault comes with the model.
-     - pending (``fault_model``)
+     - The model fault is the p cascode replica of ``fromb_bias`` drawn at half
+       its width, which moves the OTA output limit that the model fits.
+     - the ``bias_pcascode_replica`` fault, caught by ``model_swing_typ``
 
 Review of the clock generator, bias and bench changes
 -----------------------------------------------------
@@ -360,3 +364,86 @@ findings.
        no run with the load clocked late was made; its edges keep 38% margin
        against 3 ns.
      - ``clkgen`` at every corner
+
+Review of the programmable cutoff
+---------------------------------
+
+The banks, the control-line level shifters, ``fromb_ctrl`` and the model were given
+to one fresh reviewer with the specification and the changed plan. It worked by
+reading and hand calculation. Cases B1 to B8 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - B1
+     - With the plan's unit counts and the reviewer's reading of the branch
+       form (damping delayed or not), code 00 lands at 78 to 82 kHz.
+     - high
+     - None. The reading differs from the branch form that is built, in which
+       the design script's 100.10 kHz stands: the transistors read 99.97 kHz
+       at typ with the banks parked.
+     - ``f3db`` at every corner; ``make design``
+   * - B2
+     - Under the same reading, banks of 31 and 62 units on integrator 1's 39
+       give 53.5, 36.5 and 27.7 kHz at codes 01, 10 and 11.
+     - high
+     - None, as B1. The design script gives 50.22, 33.58 and 25.23 kHz for the
+       built form, the model follows it, and the transistors at code 11 read
+       -2.91 dB at 25 kHz.
+     - ``model`` rows ``model_code01`` to ``model_code11``; ``codeswitch``
+   * - B3
+     - The code-11 tone window opens 7.7 to 8.8 time constants after the join,
+       fewer than the 13 that the code-00 benches allow, and ``ready`` rises
+       after the record ends.
+     - medium
+     - The window opens 70 us (7.9 time constants of 8.8 us) after the join,
+       where the switching transient is some 64 dB below the tone, which moves
+       the gain by less than 0.01 dB. The record does not wait for ``ready``.
+     - ``codeswitch`` prints the join instant and the gain
+   * - B4
+     - The logic switches the cutoff on transistors at typ only, while the
+       specification asks for the whole circuit with its logic at every corner.
+     - medium
+     - Not fixed: three more code-switch runs would cost about 25 CPU-minutes,
+       beyond the CI budget.
+     - pending (``codeswitch_corners``)
+   * - B5
+     - CI CPU would pass 180 CPU-minutes once the banks, the level shifters,
+       the model and the code-switch run come in.
+     - medium
+     - The join switches keep only their pMOS on the 2.2 V plate, the park
+       switches one device a plate, and the level shifter is six devices, so
+       the banks and shifters add 64 PSP instances, not 112. The code-switch
+       run keeps ngspice's default truncation tolerance with the XSPICE bridges
+       (half the CPU, 0.002 dB apart from the reduced tolerance).
+     - ``doc/benches.rst`` CPU table from the CI run
+   * - B6
+     - A zero-margin n cascode replica moves the OTA's low clip, which no used
+       level reaches, so the model fault would not be caught.
+     - medium
+     - The fault is put on the p cascode replica, which lowers the high clip
+       that the 2 Vpp row uses.
+     - the ``bias_pcascode_replica`` fault, caught by ``model_swing_typ``
+   * - B7
+     - ``ready`` stays high for up to three clk periods after a write, and for
+       as long as clk stops.
+     - low
+     - ``ready`` is masked by the write toggle against its last clk-domain
+       stage, so it falls as ``fc_load`` rises. The mask clears one period
+       after the count, so ``ready`` cannot glitch high.
+     - ``logic``: the reference holds ``ready`` low from the write on
+       (102 misses against the unmasked logic)
+   * - B8
+     - At 12 MHz and a feedback factor of 0.45 the OTA settles to 0.11%, not
+       0.01%, in 200 ns, and code 11 adds 11.7 pF to OTA 1's feedback.
+     - low
+     - The OTA measures 18.7 MHz at typ (model fit), and the model's settling
+       error is at most 44 ppm at typ and 156 ppm at slow_hot. Stability at
+       code 11 was not run.
+     - ``model`` prints the settling errors; pending (``stability_code11``)

@@ -25,9 +25,12 @@ def main():
     with tempfile.TemporaryDirectory(prefix="fromb_model_") as build:
         executable = model.build(parameters, build)
         model_f3db, model_gain = model.step_f3db(executable)
+        codes = {code: model.step_f3db(executable, code=code)[0] for code in (1, 2, 3)}
         distortion, input_vpp = model.tone_at_output(executable, THD_OUTPUT_VPP)
     figures["model_f3db_khz"] = model_f3db / 1e3
     figures["model_gain_db"] = model_gain
+    for code, f3db in codes.items():
+        figures[f"model_f3db_code{code:02b}_khz"] = f3db / 1e3
     print(f"thd_2vpp at this corner's own {vdd:g} V supply")
     figures["thd_2vpp_dbc"] = distortion.thd_dbc
     figures["hd3_2vpp_dbc"] = distortion.harmonic_dbc(3)
