@@ -94,8 +94,8 @@ units merged into one kit device (``make extract``).
        corner, the real-number model built from their fit in Verilator with the
        step of ``f3db`` and a 25 kHz tone, then ``benches/f3db.sp`` again on
        transistors (``doc/model.rst``)
-     - ``f3db_error_pct``, ``thd_2vpp_dbc``, ``ota_swing_v`` and every fitted
-       parameter
+     - ``f3db_error_pct``, ``thd_2vpp_dbc``, ``ota_swing_v``, the model's
+       -3 dB frequency at codes 01, 10 and 11, and every fitted parameter
      - 15 us, 30 us
    * - ``ota``, ``ref``, ``clkgen``
      - block benches of ``fromb_ota`` with ``fromb_bias``, ``fromb_ref`` and
@@ -105,6 +105,17 @@ units merged into one kit device (``make extract``).
        levels, poles, non-overlap, lag, edges and ``excursion_mv`` (the worst
        node of the generator beyond a rail)
      -
+   * - ``lvlshift``
+     - one ``fromb_lvlshift`` driven through 1 kohm, loaded by 0.47 pF of hv gate
+       on each output
+     - ``delay_max_ns``, ``excursion_mv``, ``level_error_mv``, ``idle_na``
+     -
+   * - ``codeswitch``
+     - the whole filter with ``fromb_ctrl`` in d_cosim (Verilator through
+       vlnggen), code 11 written at 3 us, a 1.0 Vpp differential 25 kHz input,
+       one coherent tone period from 75 us, at typ only
+     - ``gain_25k_db``, ``park_to_join_ns``, ``join_us``, ``thd_code11_dbc``
+     - 70 us after the join, 40 us
    * - ``logic``
      - the testbench of ``fromb_ctrl`` around the filter model in Verilator and
        the reset test in Icarus, once (``doc/logic.rst``)

@@ -114,12 +114,23 @@ def parse_samples(text, count):
     return samples
 
 
-def step_f3db(executable, code=0):
-    """-3 dB frequency and gain of the model from the f3db bench's step and sampling."""
+def step_samples(executable, code=0):
+    """Differential output of the f3db bench's step, one sample a clk period."""
     first = STEP_TIME - STEP_BEFORE * CLOCK_PERIOD + CLOCK_PERIOD / 2
     samples = run(executable, wave="step", amplitude=STEP_HEIGHT, step_time=STEP_TIME, first=first,
                   count=STEP_BEFORE + STEP_AFTER * (code + 1), code=code)
-    result = stepresponse.analyse(samples[:, 1] - samples[:, 2], STEP_BEFORE, STEP_HEIGHT)
+    return samples[:, 1] - samples[:, 2]
+
+
+def step_f3db(executable, code=0, record=None):
+    """-3 dB frequency and gain of the model from the f3db bench's step and sampling.
+
+    With record, the step's samples are also written there, one a line.
+    """
+    samples = step_samples(executable, code)
+    if record is not None:
+        np.savetxt(record, samples)
+    result = stepresponse.analyse(samples, STEP_BEFORE, STEP_HEIGHT)
     return result.f3db_hz, result.gain_db
 
 

@@ -24,8 +24,9 @@ def main():
 
     with tempfile.TemporaryDirectory(prefix="fromb_model_") as build:
         executable = model.build(parameters, build)
-        model_f3db, model_gain = model.step_f3db(executable)
-        codes = {code: model.step_f3db(executable, code=code)[0] for code in (1, 2, 3)}
+        steps = {code: os.path.join(folder, f"model_step_code{code:02b}.txt") for code in range(4)}
+        model_f3db, model_gain = model.step_f3db(executable, record=steps[0])
+        codes = {code: model.step_f3db(executable, code=code, record=steps[code])[0] for code in (1, 2, 3)}
         distortion, input_vpp = model.tone_at_output(executable, THD_OUTPUT_VPP)
     figures["model_f3db_khz"] = model_f3db / 1e3
     figures["model_gain_db"] = model_gain

@@ -1,0 +1,256 @@
+Fromb datasheet
+===============
+
+Fromb is a fully differential switched-capacitor biquad for IHP SG13G2. It is a
+second-order Butterworth low-pass, clocked at 2 MHz, that serves as the antialias
+filter ahead of a delta-sigma converter. Its -3 dB frequency is 100 kHz at code 00
+and can be set to 50, 33.3 or 25 kHz by a two-bit code. Every capacitor is the gate of
+an ``sg13_hv_nmos`` held in strong inversion, with the gate on the 2.2 V side and the
+joined source and drain on the 0.5 V side, so the filter needs no MIM mask. Every
+path is differential, which cancels the gate capacitors' second harmonic.
+
+Function
+--------
+
+::
+
+               vdd
+                |
+            fromb_ref ---- vcmo (2/3 vdd), vcmi (0.152 vdd); unfiltered taps tapg, taps
+            fromb_bias --- vbp vbpc vbnc vbn
+
+   inp/inn --> fromb_int1_core --> fromb_ota --> fromb_int2_core --> fromb_ota --> outp/outn
+                     |   ^                             |   ^                          |
+               fromb_bank1 +--------- output feedback --- fromb_bank2 --- damping ----+
+
+   clk --------> fromb_clkgen --> p1 p1d p2 p2d and complements
+   fc_load, fc_sel --> fromb_ctrl --> bank_join, bank_park --> 4 x fromb_lvlshift --> banks
+
+The two integrators form a low-Q Fleischer-Laker loop with bottom-plate sampling.
+Integrator 1 sums the sampled input and the sampled output, and integrator 2
+integrates integrator 1's output and carries the damping branch. The output is
+valid at the end of p1, when integrator 2 holds, and the converter samples it as p1
+falls.
+
+Each integrator has two banks of integrating-capacitor units (31 and 62 units beside
+integrator 1's 39, 15 and 30 beside integrator 2's 16). A joined bank lies in parallel
+with its integrating capacitor. A parked bank has its gate on the ladder's unfiltered
+2/3 tap and its source and drain on its unfiltered 0.152 tap, so it keeps its bias,
+loads no OTA and stays off the filtered references. The banks' own weights hold Q
+near 0.70 at every code, and the damping branch is fixed.
+
+Pins
+----
+
+.. list-table:: fromb_biquad
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Range
+   * - ``vdd``
+     - supply
+     - analog
+     - 3.0 to 3.6 V
+   * - ``vdd_dig``
+     - supply
+     - digital
+     - 1.08 to 1.32 V
+   * - ``vss``
+     - ground
+     -
+     - 0 V
+   * - ``clk``
+     - input
+     - vdd_dig
+     - 2 MHz, 50% duty
+   * - ``inp``, ``inn``
+     - input
+     - vdd
+     - common mode 2.2 V, 1.0 Vpp differential nominal
+   * - ``outp``, ``outn``
+     - output
+     - vdd
+     - common mode 2/3 vdd, into 0.6 pF a side switched at 2 MHz
+   * - ``bank_join0``, ``bank_join1``
+     - input
+     - vdd_dig
+     - from ``fromb_ctrl``
+   * - ``bank_park0``, ``bank_park1``
+     - input
+     - vdd_dig
+     - from ``fromb_ctrl``
+
+.. list-table:: fromb_ctrl (standard cells on vdd_dig)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``clk``
+     - input
+     - vdd_dig
+     - the filter clock
+   * - ``rst_n``
+     - input
+     - vdd_dig
+     - asynchronous reset, low active, released through two flip-flops
+   * - ``fc_load``
+     - input
+     - vdd_dig
+     - write strobe, asynchronous to ``clk``, rising edge
+   * - ``fc_sel[1:0]``
+     - input
+     - vdd_dig
+     - cutoff code, valid 10 ns either side of the rising edge of ``fc_load``
+   * - ``bank_join[1:0]``, ``bank_park[1:0]``
+     - output
+     - vdd_dig
+     - bank switch lines, to ``fromb_biquad``
+   * - ``ready``
+     - output
+     - vdd_dig
+     - high once the filter and references have settled after a write or a reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - analog supply ``vdd``
+     - 3.0 to 3.6 V, 3.3 V typical
+   * - digital supply ``vdd_dig``
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - temperature
+     - -40 to 105 C
+   * - clock
+     - 2 MHz, 1 ns edges, through 100 ohm and 1 pF
+   * - input
+     - common mode 2.2 V, 500 ohm a side
+   * - load
+     - 0.5 pF of MOS gate a side, sampled in p1 and reset in p2, plus 0.1 pF of wiring
+   * - writes of ``fc_sel``
+     - at least 4 clk periods apart
+
+The sign-off corners are typ (tt, 3.3 V, 27 C, vdd_dig 1.2 V), slow (ss, 3.0 V,
+-40 C, wcs passives, 1.08 V), slow_hot (ss, 3.0 V, 105 C, wcs, 1.08 V) and fast (ff,
+3.6 V, -40 C, bcs, 1.32 V).
+
+Cutoff codes
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``fc_sel``
+     - Banks joined
+     - Units, integrator 1 / 2
+     - Design -3 dB, kHz
+     - Q
+   * - 00
+     - none
+     - 39 / 16
+     - 100.10
+     - 0.704
+   * - 01
+     - bank 0
+     - 70 / 31
+     - 50.22
+     - 0.700
+   * - 10
+     - bank 1
+     - 101 / 46
+     - 33.58
+     - 0.699
+   * - 11
+     - both
+     - 132 / 61
+     - 25.23
+     - 0.698
+
+The design figures are those of ``python3 -m fromb.design``. Code 00 is measured on
+transistors at every corner. The other codes are measured on the model at every
+corner, because a transistor record grows as 1/fc, and code 11 once on transistors
+at typ, with ``fromb_ctrl`` switching the banks during the run (the 25 kHz gain of
+the ``codeswitch`` bench, against -3 dB within 0.5 dB).
+
+A write is taken on the third clk edge after ``fc_load`` rises. A joining bank first
+opens its park switches, and its join switches close one clk period later. A leaving
+bank first opens its join switches, and its park switches close one clk period later.
+``ready`` falls as ``fc_load`` rises and rises 256 clk periods (128 us) after the
+write is taken. ``doc/logic.rst`` gives the timing in full.
+
+Power-up
+--------
+
+The filter needs no initial condition. From a 1 us supply ramp the beta multiplier's
+start-up brings the bias up, the clock generator's latch settles with p2 high while
+clk is low, and the CMFB loops bring both OTAs to their output common mode. The
+``powerup`` bench times the output until its common mode stays within 10 mV and its
+differential output within 2 mV of their final values, and ``ref`` times vcmo and
+vcmi to 1 mV, both with the parked banks on the taps. After reset ``fromb_ctrl``
+holds code 00 (banks parked) and raises ``ready`` on the 258th clk edge after
+``rst_n`` rises, 129 us, beyond both.
+
+Results
+-------
+
+The table is written by ``scripts/results_table.py`` from the run that it names. The
+first integrator's core is simulated from its extracted layout (each capacitor's
+units merged into one kit device, with all of Magic's capacitance), and every other
+block from its schematic with estimated wire loads. Rows marked model come from the
+real-number model, fitted at the same corner to block runs of the schematic. Noise is
+an estimate from ``.noise``. Where a corner has several runs (mismatch samples, ramp
+times) the range is given.
+
+<!-- corners: generated by scripts/results_table.py, do not edit -->
+<!-- end of corners -->
+
+.. figure:: response_codes.png
+
+   Response at every corner: transistors at code 00 from the ``f3db`` step, and the
+   model at every code from the same step (``scripts/datasheet_plots.py``, from the
+   run named above).
+
+.. figure:: sweep_typ.png
+
+   Model THD at 25 kHz against output amplitude and supply at typ (``make sweep``,
+   recorded in ``doc/model.rst``).
+
+.. figure:: offset_histogram.png
+
+   Differential output offset over 100 mismatch samples at typ (``make offset-mc``,
+   recorded in ``doc/benches.rst``; ``scripts/datasheet_plots.py``).
+
+.. figure:: cv_fit.png
+
+   C-V curve of the unit gate capacitor at slow, at both temperature ends, with the
+   fit about 1.7 V (``cv`` bench of the run named above; ``scripts/datasheet_plots.py``).
+
+.. figure:: layout.png
+
+   The first integrator's core, 109 um by 103 um (``scripts/layout_png.py``).
+
+Not verified
+------------
+
+- The banks, the level shifters, integrator 2's core, the OTAs, the references, the
+  bias and the clock generator are simulated from their schematics. Only the first
+  integrator's core is drawn and extracted.
+- Codes 01 and 10 were not run on transistors, and code 11 only at typ. The logic's
+  switching of the cutoff on transistors at slow, slow_hot and fast is open
+  (``signoff/pending``).
+- The OTAs' stability was run at code 00 only. At code 11 OTA 1 carries 11.7 pF of
+  integrating capacitor a side, and no margin figure exists there.
+- THD, supply rejection, noise and offset are measured at code 00 only.
+- The noise figure is an estimate from ``.noise``. ngspice has no periodic noise
+  analysis, and its devices make no noise in a transient.
+- ``fromb_ctrl`` is simulated as RTL (Verilator and Icarus) and timed after routing.
+  Its routed netlist was not simulated.
+- The bias's start-up at ff with wcs passives and 3.6 V stops the simulator
+  (``signoff/pending``).

@@ -15,12 +15,12 @@ which cancels the gate capacitors' second harmonic.
            fromb_bias --- vbp vbpc vbnc vbn, beta multiplier on rppd with start-up
 
   inp/inn --> fromb_int1_core --> fromb_ota --> fromb_int2_core --> fromb_ota --> outp/outn
-                     ^              (V1)               ^                              |
-                     +----------- output feedback -----+--------- damping -----------+
+                |    ^              (V1)          |    ^                           |
+          fromb_bank1 +----------- output feedback fromb_bank2 ------ damping -----+
 
   clk (vdd_dig) --> fromb_clkgen --> p1 p1d p2 p2d and complements, to both cores and both OTAs
+  fc_load, fc_sel --> fromb_ctrl --> bank_join, bank_park --> 4 x fromb_lvlshift --> both banks
 ```
-
 ## Design
 
 The filter is a low-Q Fleischer-Laker loop of two bottom-plate integrators. Every
@@ -45,6 +45,9 @@ integrator 1 so that its peak swing equals the output's, and rounds to units of
 | damping (d) | 7 | 0.62 | 7/16 |
 
 The rounded ratios give an ideal -3 dB frequency of 100.10 kHz and 0 dB of gain.
+Codes 01, 10 and 11 of `fc_sel` join the banks and move it to 50.22, 33.58 and
+25.23 kHz with Q held near 0.70. `doc/datasheet.rst` gives the pins, the codes and
+the results at every corner.
 The output is valid at the end of p1, when integrator 2 holds, and the converter
 samples it as p1 falls.
 
@@ -57,14 +60,19 @@ samples it as p1 falls.
 | `fromb_ref` | xschem | rppd ladder and the two RC low-passes for vcmo and vcmi |
 | `fromb_bias` | xschem | beta multiplier with start-up and replica cascode bias |
 | `fromb_clkgen` | xschem | ratioed level shifter, NOR non-overlap latch, delayed phases and line drivers |
+| `fromb_bank1`, `fromb_bank2` | xschem | cutoff banks of integrators 1 and 2 (31 and 62, 15 and 30 units a side), joined or parked on the ladder's unfiltered taps |
+| `fromb_lvlshift` | xschem | vdd_dig to vdd level shifter of one control line |
 | `fromb_biquad` | SPICE | the filter, `spice/fromb_biquad.spice` |
+| `fromb_ctrl` | SystemVerilog | cutoff code control, `rtl/fromb_ctrl.sv`, through the stock OpenROAD flow |
+| `fromb_model` | SystemVerilog | real-number model of the filter, `model/fromb_model.sv` |
 
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic,
 Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest and
 matplotlib, installed by the make targets), and the sign-off command `signoff`.
-The logic needs Verilator, Icarus Verilog and the stock OpenROAD flow under
+The logic, the model and the code-switch run need Verilator (the last through
+ngspice's vlnggen), Icarus Verilog and the stock OpenROAD flow under
 `$FLOW_HOME` (`make logic`, `make flow`). Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`.
 
@@ -157,6 +165,8 @@ from the GDS that `make layout` writes.
 
 ## Documents
 
+- `doc/datasheet.rst`: the filter's function, pins, operating conditions, cutoff
+  codes and results at every corner, and what is not verified.
 - `doc/benches.rst`: what each bench runs, its figures and its CPU time.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `doc/design_review.rst`: the review of the plan and the test or run that covers
