@@ -4,8 +4,8 @@ vdd vdd 0 sin({vdd} 0.05 30k)
 vinp inp0 0 2.2
 vinn inn0 0 2.2
 
-* a mismatch sample at fast stopped at a falling clk edge with "timestep too small" at node
-* clk under reltol 1e-3, and all three ran through under 1e-4, so the 3.6 V runs use it
+* mismatch samples at fast stop at a falling clk edge with "timestep too small" at node clk
+* under reltol 1e-3, and all three run through under 3e-4, so the 3.6 V runs use it
 .csparam supply={vdd}
 
 .include benches/filter.spice
@@ -13,7 +13,7 @@ vinn inn0 0 2.2
 
 .control
 if supply > 3.5
-  option reltol=1e-4
+  option reltol=3e-4
 end
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1)
