@@ -274,8 +274,9 @@ the corner's process and temperature for each supply from 3.0 to 3.6 V in
 amplitudes from 0.1 to 2.5 Vpp differential. It writes
 ``build/sweep/CORNER/thd.csv``, ``fit.csv`` and ``thd.png``. The amplitude is
 the output that the model's small-signal gain at 25 kHz gives, so a clipped run
-reads a smaller fundamental. The run at typ below took 3.2 minutes of CPU. It
-is not part of CI.
+reads a smaller fundamental. The run at typ below was made at commit 36a74eb,
+whose OTA, bias and unit capacitor are those of the current circuits, and took
+3.2 minutes of CPU. ``doc/sweep_typ.png`` is its ``thd.png``. It is not part of CI.
 
 .. list-table:: THD in dBc at typ, model
    :header-rows: 1
