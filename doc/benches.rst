@@ -160,13 +160,16 @@ both is 0.2 dB. Those runs used the first clock generator and the schematic core
 Offset over 100 samples
 -----------------------
 
-``make offset-mc OFFSET_JOBS=6`` ran the offset bench at typ with 100 fixed-seed
+``make offset-mc OFFSET_JOBS=5`` ran the offset bench at typ with 100 fixed-seed
 mismatch samples (``signoff sim signoff/fromb.toml offset --corner typ --samples 100``
-at commit 080552e, whose circuits and offset bench are those of 83a21ed, with the
-extracted core), and ``scripts/offset_mc.py``
-read each sample's signed output offset. The mean is -0.31 mV, the sigma 3.15 mV
-against the 4 mV budget, and the worst of the 100 samples 7.58 mV. The run is made
-once, outside CI.
+at commit 6d42aea, whose circuits and offset bench are those of commit 58a84c3, with
+the cutoff banks parked and the extracted core), and ``scripts/offset_mc.py`` read
+each sample's signed output offset. Samples 39 and 92 stopped with "timestep too
+small" at node clk on a falling clk edge and gave no figure, which is listed in
+``signoff/pending``. Over the other 98 the mean is -0.34 mV, the sigma 3.18 mV
+against the 4 mV budget, and the worst sample 7.60 mV.
+``scripts/datasheet_plots.py`` draws them in ``doc/offset_histogram.png``. The run is
+made once, outside CI.
 
 CPU time a run
 --------------

@@ -240,3 +240,11 @@ Stale ready after a write
    three clk periods after ``fc_load``, and not at all while clk was stopped.
    It is now masked by the write toggle against the toggle's last clk-domain
    stage.
+
+Simulator stops at the clock pin
+   With the banks and level shifters in the netlist, two of the 100 offset samples
+   at typ (39 and 92) stop with "timestep too small" at node clk on a falling clk
+   edge, as some fast psr samples did under reltol 1e-3. The fast psr runs now use
+   reltol 3e-4, under which all three of CI's samples run through. The two offset
+   samples are not mended: the CI's ten samples run through, and the stops are
+   listed in ``signoff/pending``.

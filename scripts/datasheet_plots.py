@@ -84,15 +84,24 @@ def cv_curves(run, corner, path, bias=1.7):
 
 def offset_histogram(out, path, corner="typ"):
     folders = offset_mc.sample_folders(out, corner)
-    values = np.array([offset_mc.signed_offset_mv(folders[index]) for index in sorted(folders)])
+    values, stopped = [], []
+    for index in sorted(folders):
+        try:
+            values.append(offset_mc.signed_offset_mv(folders[index]))
+        except ValueError:
+            stopped.append(index)
+    values = np.array(values)
+    if values.size < 2:
+        raise SystemExit(f"{out}: fewer than two offset samples with a figure")
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     axes.hist(values, bins=np.arange(-16, 16.5, 1.0), color="C0", edgecolor="white")
     for limit in (-15, 15):
         axes.axvline(limit, color="C3", linewidth=1)
     axes.set_xlabel("differential output offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"{values.size} mismatch samples at {corner}: mean {values.mean():.2f} mV, "
-                   f"sigma {values.std(ddof=1):.2f} mV", fontsize=9)
+    missing = f", {len(stopped)} stopped ({', '.join(map(str, stopped))})" if stopped else ""
+    axes.set_title(f"{values.size} of {len(folders)} samples at {corner}{missing}: mean {values.mean():.2f} mV, "
+                   f"sigma {values.std(ddof=1):.2f} mV", fontsize=8)
     axes.grid(True, color="0.92")
     figure.tight_layout()
     figure.savefig(path)
