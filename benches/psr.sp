@@ -4,20 +4,21 @@ vdd vdd 0 sin({vdd} 0.05 30k)
 vinp inp0 0 2.2
 vinn inn0 0 2.2
 
-* mismatch samples at fast stop at a falling clk edge with "timestep too small" at node clk
-* under reltol 1e-3, and all three run through under 3e-4, so the 3.6 V runs use it
+* some mismatch samples stop at a clk edge with "timestep too small" at node clk: at typ
+* they run through with abstol 1e-11, and at fast only under reltol 3e-4 as well
 .csparam supply={vdd}
 
 .include benches/filter.spice
 .include benches/start.spice
 
 .control
+option abstol=1e-11
 if supply > 3.5
   option reltol=3e-4
 end
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1)
-tran 10n 64.5u
+tran 10n 59.5u
 write psr.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

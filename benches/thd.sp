@@ -12,11 +12,11 @@ vinn inn0 0 sin(2.2 {-amp/4} 25k)
 .control
 set filetype=binary
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
-tran 10n 81u
+tran 10n 71u
 write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
-meas tran v1p_max max v(xdut.v1p) from=40u to=80u
-meas tran v1p_min min v(xdut.v1p) from=40u to=80u
-meas tran outp_max max v(outp) from=40u to=80u
-meas tran outp_min min v(outp) from=40u to=80u
+meas tran v1p_max max v(xdut.v1p) from=30u to=70u
+meas tran v1p_min min v(xdut.v1p) from=30u to=70u
+meas tran outp_max max v(outp) from=30u to=70u
+meas tran outp_min min v(outp) from=30u to=70u
 .endc
 .end

@@ -42,18 +42,18 @@ units merged into one kit device (``make extract``).
      - ``thd_dbc``, ``hd2_dbc``, ``hd3_dbc``, ``thd_spread_db`` (the spread
        over the last 40 ns before the sampling instant), and the extremes of V1
        and of the output
-     - 40 us, 40 us
+     - 30 us, 40 us
    * - ``psr``
      - 50 mV peak at 30 kHz on vdd, zero input, fixed-seed mismatch, a
        least-squares sine at 30 kHz beside an offset and a linear drift over
        one ripple period (68 samples); a drift over 28 uV across the record
        voids the run
      - ``psr_db``, ``ripple_out_uv``, ``drift_uv``, ``fit_residual_uv``
-     - 30 us, 33.5 us
+     - 25 us, 33.5 us
    * - ``offset``
      - zero input, fixed-seed mismatch, magnitude of the mean of 16 samples
      - ``offset_mv``, ``offset_drift_mv``
-     - 12.5 us, 8 us
+     - 10 us, 8 us
    * - ``power``
      - 25 kHz tone at 1 Vpp, mean supply current
      - ``power_mw``, ``digital_uw``
@@ -64,8 +64,8 @@ units merged into one kit device (``make extract``).
      - ``powerup_us`` (last exit of the output common mode from 10 mV and of
        the differential output from 2 mV of their final values, less the ramp
        end); outputs still moving over the last 10 us void the run, so a filter
-       that settles after about 70 us fails its 100 us row
-     - none, 79 us
+       that settles after about 50 us fails its 100 us row
+     - none, 59 us
    * - ``stability``
      - the filter frozen in p1 and in p2 after a transient and tied at DC
        (``fromb.phasedeck``); each OTA's differential and CMFB loops broken
@@ -113,9 +113,9 @@ units merged into one kit device (``make extract``).
    * - ``codeswitch``
      - the whole filter with ``fromb_ctrl`` in d_cosim (Verilator through
        vlnggen), code 11 written at 3 us, a 1.0 Vpp differential 25 kHz input,
-       one coherent tone period from 75 us, at typ only
+       one coherent tone period from 65 us, at typ only
      - ``gain_25k_db``, ``park_to_join_ns``, ``join_us``, ``thd_code11_dbc``
-     - 70 us after the join, 40 us
+     - 60 us after the join, 40 us
    * - ``logic``
      - the testbench of ``fromb_ctrl`` around the filter model in Verilator and
        the reset test in Icarus, once (``doc/logic.rst``)

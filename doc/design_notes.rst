@@ -243,8 +243,18 @@ Stale ready after a write
 
 Simulator stops at the clock pin
    With the banks and level shifters in the netlist, two of the 100 offset samples
-   at typ (39 and 92) stop with "timestep too small" at node clk on a falling clk
-   edge, as some fast psr samples did under reltol 1e-3. The fast psr runs now use
-   reltol 3e-4, under which all three of CI's samples run through. The two offset
-   samples are not mended: the CI's ten samples run through, and the stops are
-   listed in ``signoff/pending``.
+   at typ (39 and 92) and psr samples 2 and 3 at typ stopped with "timestep too
+   small" at node clk on a clk edge, as some fast psr samples did under reltol
+   1e-3. The psr bench now runs with abstol 1e-11 (10 pA against the microamperes
+   of every branch), under which both typ samples run through, and at 3.6 V with
+   reltol 3e-4 as well. The two offset samples were not run again: the CI's ten
+   samples run through, and the stops are listed in ``signoff/pending``.
+
+CI over its CPU budget
+   With the banks, level shifters, model and code-switch run in, the first CI
+   on a clean clone of commit 58a84c3 took 196 CPU-minutes and 32.8 minutes on 8
+   cores. The thd record now starts at 30 us instead of 40, psr at 25 us instead
+   of 30, offset at 10 us instead of 12.5, and powerup ends at 60 us instead of 80.
+   Read again from that run's raw files, thd moved by at most 0.13 dB, psr by at
+   most 3.2 dB at 82 dB (0.6 dB elsewhere), offset by 0.01 mV and powerup by
+   0.5 us. psr's drift guard still voids a record that has not settled.

@@ -50,7 +50,7 @@ def f3db(folder, step_time=15e-6, settle=5e-6, step_height=0.1):
     return {"f3db_khz": result.f3db_hz / 1e3, "gain_db": result.gain_db}
 
 
-def thd(folder, start=40e-6, periods=1, tone=25e3):
+def thd(folder, start=30e-6, periods=1, tone=25e3):
     """THD of a coherent record, and its spread over the last SPREAD_WINDOW before the sampling instant."""
     count = int(round(periods / tone / CLOCK_PERIOD))
     time, differential, line = read_output(os.path.join(folder, "thd.raw"))
@@ -69,7 +69,7 @@ def thd(folder, start=40e-6, periods=1, tone=25e3):
             "thd_spread_db": max(spread) - min(spread)}
 
 
-def psr(folder, start=30e-6, periods=1, ripple=30e3, amplitude=0.05):
+def psr(folder, start=25e-6, periods=1, ripple=30e3, amplitude=0.05):
     """Output ripple by a least-squares sine at the ripple frequency, beside an offset and a drift."""
     count = int(math.ceil(periods / ripple / CLOCK_PERIOD - 1e-9)) + 1
     time, differential, line = read_output(os.path.join(folder, "psr.raw"))
@@ -93,14 +93,14 @@ def codeswitch(folder, start=75e-6, tone=25e3, amplitude=0.5):
             "thd_code11_dbc": result.thd_dbc}
 
 
-def offset(folder, start=12.5e-6, count=16):
+def offset(folder, start=10e-6, count=16):
     """Magnitude of the mean differential output over the last samples, in mV."""
     samples = output_samples(os.path.join(folder, "offset.raw"), start, count)
     drift = np.ptp(samples)
     return {"offset_mv": abs(samples.mean()) * 1e3, "offset_drift_mv": drift * 1e3}
 
 
-def powerup(folder, ramp_end=1e-6, start=2e-6, stop=80e-6, common_band=10e-3, differential_band=2e-3,
+def powerup(folder, ramp_end=1e-6, start=2e-6, stop=60e-6, common_band=10e-3, differential_band=2e-3,
             final_count=20):
     """Time from the ramp's end until the output common mode and differential output stay near final."""
     plot = rawfile.read_plot(os.path.join(folder, "powerup.raw"), "tran")

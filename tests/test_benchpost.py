@@ -38,7 +38,7 @@ def test_offset_is_a_magnitude(tmp_path):
 
 
 def test_offset_uses_the_last_samples(tmp_path):
-    held_output(tmp_path / "offset.raw", 21e-6, lambda t: np.where(t < 12e-6, 0.5, -0.003))
+    held_output(tmp_path / "offset.raw", 18.5e-6, lambda t: np.where(t < 9.5e-6, 0.5, -0.003))
     assert benchpost.offset(str(tmp_path))["offset_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
@@ -191,11 +191,11 @@ def test_codeswitch_gain_against_the_source(tmp_path, gain_db):
     amplitude = 0.5 * 10 ** (gain_db / 20)
     held_output(tmp_path / "codeswitch.raw", 116e-6,
                 lambda t: amplitude * np.sin(2 * math.pi * 25e3 * t + 0.4))
-    figures = benchpost.codeswitch(str(tmp_path), start=75e-6, tone=25e3, amplitude=0.5)
+    figures = benchpost.codeswitch(str(tmp_path), start=65e-6, tone=25e3, amplitude=0.5)
     assert figures["gain_25k_db"] == pytest.approx(gain_db, abs=0.01)
 
 
 def test_codeswitch_record_too_short_fails(tmp_path):
-    held_output(tmp_path / "codeswitch.raw", 100e-6, lambda t: 0.35 * np.sin(2 * math.pi * 25e3 * t))
+    held_output(tmp_path / "codeswitch.raw", 90e-6, lambda t: 0.35 * np.sin(2 * math.pi * 25e3 * t))
     with pytest.raises(Exception):
-        benchpost.codeswitch(str(tmp_path), start=75e-6)
+        benchpost.codeswitch(str(tmp_path), start=65e-6)
