@@ -113,9 +113,9 @@ units merged into one kit device (``make extract``).
    * - ``codeswitch``
      - the whole filter with ``fromb_ctrl`` in d_cosim (Verilator through
        vlnggen), code 11 written at 3 us, a 1.0 Vpp differential 25 kHz input,
-       one coherent tone period from 65 us, at typ only
+       one coherent tone period from 75 us, at typ only
      - ``gain_25k_db``, ``park_to_join_ns``, ``join_us``, ``thd_code11_dbc``
-     - 60 us after the join, 40 us
+     - 70 us after the join, 40 us
    * - ``logic``
      - the testbench of ``fromb_ctrl`` around the filter model in Verilator and
        the reset test in Icarus, once (``doc/logic.rst``)

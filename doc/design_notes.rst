@@ -258,3 +258,9 @@ CI over its CPU budget
    Read again from that run's raw files, thd moved by at most 0.13 dB, psr by at
    most 3.2 dB at 82 dB (0.6 dB elsewhere), offset by 0.01 mV and powerup by
    0.5 us. psr's drift guard still voids a record that has not settled.
+   The code-switch window was also moved from 75 to 65 us, and that CI run (commit
+   5f5ad99) voided it: the switching transient left bins beside the tone at
+   -62.5 dBc against the coherence limit of -80 dBc. The window is back at 75 us.
+   That run still took 196 CPU-minutes and 32.8 minutes, because every run was
+   slower with all eight cores busy (f3db 219 to 270 s against 227 s alone). The
+   benches now start longest first.

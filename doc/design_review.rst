@@ -402,9 +402,11 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        fewer than the 13 that the code-00 benches allow, and ``ready`` rises
        after the record ends.
      - medium
-     - The window opens 60 us (6.8 time constants of 8.8 us) after the join,
-       where the switching transient is some 56 dB below the tone, which moves
-       the gain by less than 0.02 dB. The record does not wait for ``ready``.
+     - The window opens 70 us (7.9 time constants of 8.8 us) after the join,
+       where the switching transient is some 64 dB below the tone, which moves
+       the gain by less than 0.01 dB. A window from 65 us failed the FFT's
+       coherence check (bins beside the tone at -62.5 dBc against -80 dBc),
+       which voids such a run. The record does not wait for ``ready``.
      - ``codeswitch`` prints the join instant and the gain
    * - B4
      - The logic switches the cutoff on transistors at typ only, while the

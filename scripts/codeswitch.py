@@ -20,7 +20,7 @@ CODE00 = "xdut vdd vdd_dig 0 clk inp inn outp outn 0 0 vdd_dig vdd_dig fromb_biq
 DRIVEN = "xdut vdd vdd_dig 0 clk inp inn outp outn bank_join0 bank_join1 bank_park0 bank_park1 fromb_biquad"
 AMPLITUDE = 0.5
 TONE = 25e3
-WINDOW_START = 65e-6
+WINDOW_START = 75e-6
 STOP = WINDOW_START + 1 / TONE + 0.5e-6
 
 LOGIC = """* microcontroller side: reset released at 1 us, code 11 written at 3 us

@@ -191,11 +191,11 @@ def test_codeswitch_gain_against_the_source(tmp_path, gain_db):
     amplitude = 0.5 * 10 ** (gain_db / 20)
     held_output(tmp_path / "codeswitch.raw", 116e-6,
                 lambda t: amplitude * np.sin(2 * math.pi * 25e3 * t + 0.4))
-    figures = benchpost.codeswitch(str(tmp_path), start=65e-6, tone=25e3, amplitude=0.5)
+    figures = benchpost.codeswitch(str(tmp_path), start=75e-6, tone=25e3, amplitude=0.5)
     assert figures["gain_25k_db"] == pytest.approx(gain_db, abs=0.01)
 
 
 def test_codeswitch_record_too_short_fails(tmp_path):
-    held_output(tmp_path / "codeswitch.raw", 90e-6, lambda t: 0.35 * np.sin(2 * math.pi * 25e3 * t))
+    held_output(tmp_path / "codeswitch.raw", 100e-6, lambda t: 0.35 * np.sin(2 * math.pi * 25e3 * t))
     with pytest.raises(Exception):
-        benchpost.codeswitch(str(tmp_path), start=65e-6)
+        benchpost.codeswitch(str(tmp_path), start=75e-6)
