@@ -178,11 +178,13 @@ Each run is one ngspice thread. ``scripts/bench_times.py`` takes the time of eac
 run from its run folder (from the deck's writing to the last file written), and
 ``.ci/run`` prints that table and the CPU time of the whole run.
 
-The figures below are from the CI run on a clean clone of commit 83a21ed, whose
+The figures below are from the CI run on a clean clone of commit 21eaa72, whose
 benches and sources are the ones described here (``bash .ci/run`` with an empty HOME
-on the 8-core machine):
-17.8 minutes on 8 cores and 117.4 CPU-minutes in all (user time of everything that
-CI ran), of which the bench runs took 116.0 minutes.
+on the 8-core machine): 33.8 minutes on 8 cores and 186.3 CPU-minutes in all (user
+and system time of everything that CI ran), of which the bench runs took 178.7
+minutes. Both are over CI's budget of 30 minutes and 180 CPU-minutes, which
+``signoff/pending`` lists. Each run is slower with all eight cores busy than alone
+(f3db at typ 227 s alone).
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +196,14 @@ CI ran), of which the bench runs took 116.0 minutes.
      - Sum, min
    * - ``fromb/clkgen``
      - 4
-     - 14
-     - 15
-     - 1.0
+     - 17
+     - 21
+     - 1.3
+   * - ``fromb/codeswitch``
+     - 1
+     - 582
+     - 582
+     - 9.7
    * - ``fromb/cv``
      - 4
      - 1
@@ -204,61 +211,81 @@ CI ran), of which the bench runs took 116.0 minutes.
      - 0.1
    * - ``fromb/f3db``
      - 4
-     - 139
-     - 169
-     - 10.3
+     - 183
+     - 225
+     - 13.8
+   * - ``fromb/flow``
+     - 1
+     - 51
+     - 51
+     - 0.9
+   * - ``fromb/logic``
+     - 1
+     - 24
+     - 24
+     - 0.4
+   * - ``fromb/lvlshift``
+     - 4
+     - 2
+     - 4
+     - 0.2
+   * - ``fromb/model``
+     - 4
+     - 226
+     - 266
+     - 16.5
    * - ``fromb/noise``
      - 4
-     - 64
-     - 77
-     - 4.6
+     - 83
+     - 107
+     - 6.5
    * - ``fromb/offset``
      - 10
-     - 60
-     - 66
-     - 10.4
+     - 80
+     - 93
+     - 14.4
    * - ``fromb/ota``
      - 4
      - 10
-     - 19
-     - 0.9
+     - 23
+     - 1.0
    * - ``fromb/power``
      - 1
-     - 88
-     - 88
-     - 1.5
+     - 131
+     - 131
+     - 2.2
    * - ``fromb/powerup``
      - 4
-     - 207
-     - 248
-     - 14.9
+     - 275
+     - 307
+     - 19.6
    * - ``fromb/psr``
      - 12
-     - 164
-     - 403
-     - 47.3
+     - 227
+     - 422
+     - 58.8
    * - ``fromb/ref``
      - 4
-     - 7
-     - 10
-     - 0.5
+     - 20
+     - 29
+     - 1.6
    * - ``fromb/stability``
      - 4
-     - 63
-     - 81
-     - 4.6
+     - 90
+     - 127
+     - 7.4
    * - ``fromb/startup``
      - 8
      - 1
-     - 7
-     - 0.5
+     - 9
+     - 0.6
    * - ``fromb/thd``
      - 4
-     - 229
-     - 272
-     - 16.7
+     - 280
+     - 332
+     - 20.7
    * - ``fromb_int1_core/transfer``
      - 4
-     - 36
      - 45
-     - 2.7
+     - 54
+     - 3.3

@@ -201,9 +201,9 @@ unreset register can leave every output known in RTL simulation.
      - 0
      - unknown register bits in the same samples
 
-The figures come from ``signoff sim signoff/fromb.toml logic --corner typ`` at
-commit 5c2ba76 around the stand-in model, which takes 14 s of CPU, most of it the
-Verilator build. The planted fault ``tests/faults/ctrl_join_before_park.patch``
+The figures come from the CI run on a clean clone of commit 21eaa72
+(``signoff run signoff/fromb.toml``, SIGNOFF PASS), around the real-number model
+``model/fromb_model.sv``; the bench's CPU time is in ``doc/benches.rst``. The planted fault ``tests/faults/ctrl_join_before_park.patch``
 closes a joining bank's join on the edge that opens its park. On a patched copy
 the same command gives 54 failures (26 break-before-make misses and 28 reference
 mismatches).
@@ -247,22 +247,22 @@ violations.
      - Slow
      - Fast
    * - worst setup slack, ns
-     - 9.370
-     - 9.747
+     - 5.245
+     - 5.693
    * - worst hold slack, ns
-     - 0.353
-     - 0.119
+     - 0.319
+     - 0.100
    * - slew, capacitance and fanout violations
      - 0
      - 0
 
-The worst setup paths are the 10 ns bounds of the crossings. The worst path
-within ``clk`` has 14.96 ns of slack at slow (an output). The router ended with 0
-violations, and no net is unrouted or breaks an antenna rule. Synthesis gives 72
-cells (23 flip-flops, 1631 um2). The routed block holds 96 cells and 946 fillers
-on a die of 108.7 um by 108.7 um, at 36% of the core. The run was
-``signoff sim signoff/fromb.toml flow --corner typ`` at commit 990e22c, and took
-1.1 CPU-minutes.
+The slacks are from the CI run on a clean clone of commit 21eaa72. The worst
+setup paths are the 10 ns bounds of the crossings, the ``ready`` mask from the
+write toggle among them. The router ended with 0 violations, and no net is
+unrouted or breaks an antenna rule. The cell counts below are from the run at
+commit 990e22c, before the mask added a flip-flop and a gate: synthesis gave 72
+cells (23 flip-flops, 1631 um2), and the routed block held 96 cells and 946
+fillers on a die of 108.7 um by 108.7 um, at 36% of the core.
 
 Simulation in ngspice
 ---------------------

@@ -165,9 +165,10 @@ difference over the transistors' figure. ``thd_2vpp_dbc`` is the model's THD at
 the input set from the model's own gain at 25 kHz. It is run at the corner's own
 supply, and its row is held at typical (3.3 V) only.
 
-The figures below are from ``signoff sim signoff/fromb.toml model --corner
-CORNER`` at each corner, on the schematic with the first integrator's merged
-extraction.
+The figures below are from the CI run on a clean clone of commit 21eaa72
+(``signoff run signoff/fromb.toml``, SIGNOFF PASS), on the schematic with the
+first integrator's merged extraction and the cutoff banks parked in the
+transistors' run. The bench's CPU time is in ``doc/benches.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -183,15 +184,30 @@ extraction.
      - 99.305
      - 100.360
    * - transistor f3db, kHz
-     - 99.970
+     - 99.967
      - 99.684
      - 99.575
-     - 100.178
+     - 100.174
    * - ``f3db_error_pct`` (limit 2)
-     - 0.079
+     - 0.081
      - 0.253
-     - 0.271
-     - 0.182
+     - 0.272
+     - 0.185
+   * - model f3db at code 01, kHz
+     - 50.20
+     - 49.92
+     - 49.86
+     - 50.35
+   * - model f3db at code 10, kHz
+     - 33.57
+     - 33.39
+     - 33.35
+     - 33.66
+   * - model f3db at code 11, kHz
+     - 25.22
+     - 25.09
+     - 25.06
+     - 25.29
    * - ``thd_2vpp_dbc`` (stretch -55, typ only)
      - -79.1
      - -74.4
@@ -232,13 +248,9 @@ extraction.
      - 0.363
      - 0.357
      - 0.368
-   * - CPU time of the bench, min
-     - 2.7
-     - 3.0
-     - 2.6
-     - 3.0
 
-The model reads 0.08 to 0.27% from the transistors. The slowest settling,
+
+The model reads 0.08 to 0.27% from the transistors, and every code lies within 1% of the design script. The slowest settling,
 integrator 2 in p2 at slow_hot, leaves 156 ppm. Of each run's CPU time the
 transistors' f3db deck takes 2.3 to 2.7 minutes, the Verilator build about
 15 s and the block runs about 8 s. At slow_hot the output limit is 0.40 V a
