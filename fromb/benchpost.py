@@ -39,11 +39,14 @@ def output_samples(path, start, count, before=0.0):
     return spectrum.sample_at(time, differential, instants)
 
 
-def f3db(folder, step_time=15e-6, settle=5e-6, step_height=0.1):
+def step_samples(path, step_time=15e-6, settle=5e-6, after=60):
+    """The step record's samples from settle before the step to after periods past it, and the count before it."""
     before = int(round(settle / CLOCK_PERIOD))
-    first = step_time - before * CLOCK_PERIOD
-    after = 60
-    samples = output_samples(os.path.join(folder, "f3db.raw"), first, before + after)
+    return output_samples(path, step_time - before * CLOCK_PERIOD, before + after), before
+
+
+def f3db(folder, step_time=15e-6, settle=5e-6, step_height=0.1):
+    samples, before = step_samples(os.path.join(folder, "f3db.raw"), step_time, settle)
 
     # the period that starts with the step holds the first sample that sees it
     result = stepresponse.analyse(samples, before, step_height)

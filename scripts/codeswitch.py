@@ -61,7 +61,8 @@ let t_close = -1
 meas tran t_open when v(bank_park1)=$half fall=1
 meas tran t_close when v(bank_join1)=$half rise=1
 let park_to_join_ns = (t_close - t_open) * 1e9
-echo "join_us = $&t_close"
+let join_us = t_close * 1e6
+echo "join_us = $&join_us"
 echo "park_to_join_ns = $&park_to_join_ns"
 let join_end = v(bank_join0)[length(time) - 1] + v(bank_join1)[length(time) - 1]
 let park_end = v(bank_park0)[length(time) - 1] + v(bank_park1)[length(time) - 1]
@@ -128,12 +129,10 @@ def main():
     for name in ("join_us", "park_to_join_ns", "join_end_v", "park_end_v"):
         if name not in figures:
             raise BenchError(f"the run printed no {name}")
-    if figures["join_us"] <= 0 or figures["join_us"] * 1e6 > 10:
+    if figures["join_us"] <= 0 or figures["join_us"] > 10:
         raise BenchError("bank 1 did not join within 10 us of the start")
     gain = benchpost.codeswitch(folder, start=WINDOW_START, tone=TONE, amplitude=AMPLITUDE)
     for name, value in figures.items():
-        if name in ("join_us",):
-            value *= 1e6
         print(f"{name} = {value:.6g}")
     for name, value in gain.items():
         print(f"{name} = {value:.6g}")

@@ -38,9 +38,7 @@ def response(run, path):
     figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
     for index, corner in enumerate(CORNERS):
         color = f"C{index}"
-        before = int(round(5e-6 / benchpost.CLOCK_PERIOD))
-        samples = benchpost.output_samples(os.path.join(run, "f3db", corner, "f3db.raw"),
-                                           15e-6 - before * benchpost.CLOCK_PERIOD, before + 60)
+        samples, before = benchpost.step_samples(os.path.join(run, "f3db", corner, "f3db.raw"))
         level, _ = magnitude_db(samples, before, frequency)
         axes.semilogx(frequency / 1e3, level, color=color, linewidth=2.2, alpha=0.6,
                       label=f"{corner}, transistors, 00")

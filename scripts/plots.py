@@ -22,9 +22,7 @@ from fromb import benchpost, design, spectrum, stepresponse  # noqa: E402
 
 def response(run, corner, path):
     folder = os.path.join(run, "f3db", corner)
-    before = int(round(5e-6 / benchpost.CLOCK_PERIOD))
-    samples = benchpost.output_samples(os.path.join(folder, "f3db.raw"),
-                                       15e-6 - before * benchpost.CLOCK_PERIOD, before + 60)
+    samples, before = benchpost.step_samples(os.path.join(folder, "f3db.raw"))
     result = stepresponse.analyse(samples, before, 0.1)
     frequency = np.logspace(3, np.log10(design.FS / 2), 400)
     measured = 20 * np.log10(np.abs(stepresponse.dtft(result.impulse, frequency, design.FS)))
