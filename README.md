@@ -97,7 +97,7 @@ samples) and `make crossings` run outside CI.
 ## Results
 
 The table is written by `scripts/results_table.py` from the last whole
-`signoff run signoff/fromb.toml`. The first integrator's core is simulated from its
+`signoff run signoff/fromb.toml`, that of the CI run on a clean clone of commit 21eaa72. The first integrator's core is simulated from its
 extracted layout, with each capacitor's units merged into one kit device, and every
 other block from its schematic, with the cutoff banks parked (code 00) except in the
 code-switch run. Rows on the model come from the real-number model fitted at the same
