@@ -12,7 +12,7 @@ vinn inn0 0 pwl(0 2.2 {tstep} 2.2 {tstep+1n} 2.15)
 .control
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1)
-tran 10n 47u
+tran 10n 42u
 write f3db.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

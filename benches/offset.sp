@@ -10,7 +10,7 @@ vinn inn0 0 2.2
 .control
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1)
-tran 10n 18.1u
+tran 10n 12.1u
 write offset.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

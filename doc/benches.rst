@@ -19,7 +19,8 @@ thirds of vdd and the clock generator in the state that a low clk gives
 measures. ``powerup`` starts from zero on every node.
 
 The simulator runs with ``method=gear reltol=1e-3`` and its default gmin, and the
-psr deck at reltol 1e-4 where vdd is 3.6 V (see the design notes). The
+psr deck with abstol 1e-11, and at reltol 3e-4 where vdd is 3.6 V (see the design
+notes, Simulator stops at the clock pin). The
 first integrator's core is simulated from its extraction with each capacitor's
 units merged into one kit device (``make extract``).
 
@@ -34,7 +35,7 @@ units merged into one kit device (``make extract``).
      - 100 mV differential input step, impulse response by differencing the
        sampled step response, DTFT (``fromb.stepresponse``)
      - ``f3db_khz``, ``gain_db``
-     - 15 us, 30 us
+     - 15 us, 25 us
    * - ``thd``
      - 25 kHz tone at ``amp`` volts peak to peak differential (1.0 by
        default), coherent FFT of one tone period, 80 samples, whose wrap sample
@@ -51,9 +52,9 @@ units merged into one kit device (``make extract``).
      - ``psr_db``, ``ripple_out_uv``, ``drift_uv``, ``fit_residual_uv``
      - 25 us, 33.5 us
    * - ``offset``
-     - zero input, fixed-seed mismatch, magnitude of the mean of 16 samples
+     - zero input, fixed-seed mismatch, magnitude of the mean of 8 samples
      - ``offset_mv``, ``offset_drift_mv``
-     - 10 us, 8 us
+     - 8 us, 4 us
    * - ``power``
      - 25 kHz tone at 1 Vpp, mean supply current
      - ``power_mw``, ``digital_uw``
@@ -64,22 +65,26 @@ units merged into one kit device (``make extract``).
      - ``powerup_us`` (last exit of the output common mode from 10 mV and of
        the differential output from 2 mV of their final values, less the ramp
        end); outputs still moving over the last 10 us void the run, so a filter
-       that settles after about 50 us fails its 100 us row
-     - none, 59 us
+       that settles after about 40 us fails its 100 us row
+     - none, 49 us
    * - ``stability``
      - the filter frozen in p1 and in p2 after a transient and tied at DC
        (``fromb.phasedeck``); each OTA's differential and CMFB loops broken
        at their gates, voltage and current injection combined
      - ``dm_pm_deg``, ``cm_pm_deg``, with each loop's crossover and
        low-frequency gain, ``tie_error_mv``
-     - 20 us
+     - 10 us
+   * - ``stability_code11``
+     - the stability bench with both banks joined (``--code 11``), at typ only
+     - as ``stability``, rows ``dm_pm_code11`` and ``cm_pm_code11``
+     - 10 us
    * - ``noise``
      - the same frozen decks; ``.noise`` from 10 Hz to 100 GHz of each
        integrator's ratio-weighted branch voltages in p1 and p2 and of the
        output seen through a noiseless 200 MHz sampler in p1, each through its
        own transfer to the output (``fromb.noise``)
      - ``noise_uvrms`` and each source's term, an estimate
-     - 20 us
+     - 10 us
    * - ``startup``
      - ``fromb_bias`` with both OTAs as load, vdd ramped over ``ramp_us``
      - ``settle_us``, ``ibias_ua``
@@ -92,11 +97,11 @@ units merged into one kit device (``make extract``).
    * - ``model``
      - ``benches/ota_fit.sp`` and a C-V sweep of ``fromb_capunit`` at the
        corner, the real-number model built from their fit in Verilator with the
-       step of ``f3db`` and a 25 kHz tone, then ``benches/f3db.sp`` again on
-       transistors (``doc/model.rst``)
+       step of ``f3db`` and a 25 kHz tone, and beside them ``benches/f3db.sp``
+       again on transistors (*Real-number model*)
      - ``f3db_error_pct``, ``thd_2vpp_dbc``, ``ota_swing_v``, the model's
        -3 dB frequency at codes 01, 10 and 11, and every fitted parameter
-     - 15 us, 30 us
+     - 15 us, 25 us
    * - ``ota``, ``ref``, ``clkgen``
      - block benches of ``fromb_ota`` with ``fromb_bias``, ``fromb_ref`` and
        ``fromb_clkgen``
@@ -118,12 +123,12 @@ units merged into one kit device (``make extract``).
      - 70 us after the join, 40 us
    * - ``logic``
      - the testbench of ``fromb_ctrl`` around the filter model in Verilator and
-       the reset test in Icarus, once (``doc/logic.rst``)
+       the reset test in Icarus, once (*Cutoff control*)
      - ``failures``, ``unknowns``, ``unknown_state``
      -
    * - ``flow``
      - ``fromb_ctrl`` through the stock OpenROAD flow, timed after routing at
-       the slow and fast library corners, once (``doc/logic.rst``)
+       the slow and fast library corners, once (*Cutoff control*)
      - ``setup_slack_ns``, ``hold_slack_ns``, ``violations``,
        ``electrical_violations``
      -

@@ -183,7 +183,7 @@ A write is taken on the third clk edge after ``fc_load`` rises. A joining bank f
 opens its park switches, and its join switches close one clk period later. A leaving
 bank first opens its join switches, and its park switches close one clk period later.
 ``ready`` falls as ``fc_load`` rises and rises 256 clk periods (128 us) after the
-write is taken. ``doc/logic.rst`` gives the timing in full.
+write is taken. *Cutoff control* gives the timing in full.
 
 Power-up
 --------
@@ -529,12 +529,12 @@ Run: `signoff run signoff/fromb.toml`, signoff 1.6c, finished 2026-12-23 23:38 U
 .. figure:: sweep_typ.png
 
    Model THD at 25 kHz against output amplitude and supply at typ (``make sweep``,
-   recorded in ``doc/model.rst``).
+   recorded in *Real-number model*).
 
 .. figure:: offset_histogram.png
 
    Differential output offset over 100 mismatch samples at typ (``make offset-mc``,
-   recorded in ``doc/benches.rst``; ``scripts/datasheet_plots.py``).
+   recorded in *Benches*; ``scripts/datasheet_plots.py``).
 
 .. figure:: cv_fit.png
 
@@ -554,8 +554,8 @@ Not verified
 - Codes 01 and 10 were not run on transistors, and code 11 only at typ. The logic's
   switching of the cutoff on transistors at slow, slow_hot and fast is open
   (``signoff/pending``).
-- The OTAs' stability was run at code 00 only. At code 11 OTA 1 carries 11.7 pF of
-  integrating capacitor a side, and no margin figure exists there.
+- The OTAs' stability is run at code 00 at every corner, and at code 11 (both banks
+  joined, 11.7 pF more of integrating capacitor a side on OTA 1) at typ only.
 - THD, supply rejection, noise and offset are measured at code 00 only.
 - The noise figure is an estimate from ``.noise``. ngspice has no periodic noise
   analysis, and its devices make no noise in a transient.

@@ -263,4 +263,41 @@ CI over its CPU budget
    -62.5 dBc against the coherence limit of -80 dBc. The window is back at 75 us.
    That run still took 196 CPU-minutes and 32.8 minutes, because every run was
    slower with all eight cores busy (f3db 219 to 270 s against 227 s alone). The
-   benches now start longest first.
+   benches were then listed longest first, which, as the next run showed, does not
+   set the order in which they start.
+
+   The clean-clone CI of commit 21eaa72 took 186.3 CPU-minutes and 33.8 minutes.
+   Its run folders show that signoff starts the benches in the order of their
+   first row, the specification's rows first: the code-switch run (582 s) started
+   at 1064 s, when the first-listed benches were all under way, and ran alone for
+   its last 240 s, and the faults' model run (246 s) and the drawn core's
+   configuration (75 s) followed one after the other. Tried without effect, and
+   not kept:
+
+   - ``chgtol`` 3e-13 and 1e-12 in place of 1e-14: 2.6 and 3.5 times fewer
+     timepoints, but THD at typ read -88.6 dBc against -79.7, the f3db, powerup
+     and two psr runs stopped with "timestep too small" at ``inp`` or ``clk``,
+     and the code-switch run ended without a message at 15 us;
+   - a largest step of 25 or 100 ns in place of 10: 3 and 5% less CPU, and psr
+     moved by 0.17 dB;
+   - looser tolerances for the recovery only, by ``stop``, ``option`` and
+     ``resume``: ngspice kept the tolerances that the transient started with;
+   - psr at 3.6 V at reltol 1e-3 with abstol 1e-11: fast sample 1 stopped at
+     4.0 us at ``clk``, so 3.6 V keeps reltol 3e-4;
+   - a start state nearer the running one: the slowest mode after the start is
+     the output common mode following vcmo, which the switched branches' mean
+     current moves from its ladder value by 2 mV at typ and 74 mV at slow_hot,
+     with a time constant near 5 us; no constant ``.ic`` serves every corner.
+
+   Now the two longest project rows, code switch and power-up, lead the project's
+   rows; the model bench runs its transistor step beside its block runs and
+   model; ``.ci/run`` starts the drawn core's configuration once the filter's
+   spec check has ended, beside its faults; the f3db and model step records end
+   25 us after the step instead of 30 (on the raw files of the 21eaa72 run f3db
+   moved by at most 0.006 kHz, and the last ten samples move 0.06 per mille of
+   the swing against the 1 per mille that the analysis allows); offset reads the
+   mean of 8 samples from 8 us instead of 16 from 10 us (at most 0.03 mV on those
+   raw files); powerup ends at 50 us (at most 0.5 us); and the frozen-phase
+   transient of stability and noise runs 10 us instead of 20 (at slow_hot the
+   margins moved by at most 0.06 degrees and noise read 142.81 against 142.44
+   uVrms).

@@ -76,7 +76,7 @@ reviews follow it.
        device with all of Magic's capacitance: 32 devices in place of 191. A
        psr run at slow took 203 s of CPU merged and 341 s unmerged (81.2 and
        80.8 dB).
-     - ``make extract``; bench times in ``doc/benches.rst``
+     - ``make extract``; bench times in *Benches*
    * - R8
      - At 3.0 V the capacitors hold 1.54, 1.64 and 1.74 V rather than one
        bias, and the summing nodes settle near 0.36 V.
@@ -165,7 +165,7 @@ specification before the corners were closed. Cases T1 to T11 are its findings.
        3 nm set the offset on a 0.5 um pair, the input pair to 160/1. Ten
        samples give a signed sigma of 2.4 mV.
      - ``make offset-mc`` (100 samples at typ, outside CI, recorded in
-       ``doc/benches.rst``); the locked ten-sample row in CI
+       *Benches*); the locked ten-sample row in CI
    * - T4
      - At 3.3 V a 2 Vpp differential output left about 0.18 V across the top
        cascode, and the cascode bias from a W/L = 1 diode let the top sources
@@ -235,11 +235,11 @@ specification before the corners were closed. Cases T1 to T11 are its findings.
        THD spread over the last 40 ns before that instant.
      - ``thd`` at every corner; ``tests/test_benchpost.py``
    * - T11
-     - ``doc/benches.rst`` quoted a THD figure that the run did not give, and
+     - *Benches* quoted a THD figure that the run did not give, and
        R7 pointed to the README for CPU times.
      - low
-     - The figures in ``doc/benches.rst`` name the run that made them.
-     - ``doc/benches.rst``
+     - The figures in *Benches* name the run that made them.
+     - *Benches*
 
 Review of the changed plan
 --------------------------
@@ -263,7 +263,7 @@ generator, the offset, the cascode bias and CI.
      - The extracted core is simulated merged, THD takes one coherent period
        and psr a least-squares fit over one ripple period (each within
        0.06 dB of the longer record on the same raw files).
-     - ``doc/benches.rst`` CPU table from the CI run; ``.ci/run`` prints the
+     - *Benches* CPU table from the CI run; ``.ci/run`` prints the
        total
    * - P2
      - Parked banks between vcmo and vcmi would double the references' slow
@@ -345,7 +345,7 @@ findings.
      - The pull-down gives about four times the load current at 1.08 V, ss
        and -40 C with vdd at 3.0 V (an estimate of about three at 3.6 V was not
        simulated as a ratio); the generator meets its rows at that crossing.
-     - crossing ``ss_high_vdd_low_dig`` in ``doc/crossings.rst``
+     - crossing ``ss_high_vdd_low_dig`` in *Crossings*
    * - C5
      - The power-up polarity of the plan's latch did not match its gate
        connections.
@@ -424,7 +424,7 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        the banks and shifters add 64 PSP instances, not 112. The code-switch
        run keeps ngspice's default truncation tolerance with the XSPICE bridges
        (half the CPU, 0.002 dB apart from the reduced tolerance).
-     - ``doc/benches.rst`` CPU table from the CI run
+     - *Benches* CPU table from the CI run
    * - B6
      - A zero-margin n cascode replica moves the OTA's low clip, which no used
        level reaches, so the model fault would not be caught.
@@ -446,6 +446,10 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        0.01%, in 200 ns, and code 11 adds 11.7 pF to OTA 1's feedback.
      - low
      - The OTA measures 18.7 MHz at typ (model fit), and the model's settling
-       error is at most 44 ppm at typ and 156 ppm at slow_hot. Stability at
-       code 11 was not run.
-     - ``model`` prints the settling errors; pending (``stability_code11``)
+       error is at most 44 ppm at typ and 156 ppm at slow_hot. The
+       stability bench at code 11 (both banks joined, typ) reads crossovers of
+       5.5 to 16.1 MHz against 9.4 to 20.6 MHz at code 00, and margins of 88.2
+       to 91.0 degrees (``signoff sim signoff/fromb.toml stability_code11
+       --corner typ``, before the CI run below).
+     - ``model`` prints the settling errors; rows ``dm_pm_code11`` and
+       ``cm_pm_code11`` (bench ``stability_code11``, typ)

@@ -203,7 +203,7 @@ unreset register can leave every output known in RTL simulation.
 
 The figures come from the CI run on a clean clone of commit 21eaa72
 (``signoff run signoff/fromb.toml``, SIGNOFF PASS), around the real-number model
-``model/fromb_model.sv``; the bench's CPU time is in ``doc/benches.rst``. The planted fault ``tests/faults/ctrl_join_before_park.patch``
+``model/fromb_model.sv``; the bench's CPU time is in *Benches*. The planted fault ``tests/faults/ctrl_join_before_park.patch``
 closes a joining bank's join on the edge that opens its park. On a patched copy
 the same command gives 54 failures (26 break-before-make misses and 28 reference
 mismatches).

@@ -158,8 +158,9 @@ The bench ``model`` (``scripts/model.py``, ``signoff sim signoff/fromb.toml
 model --corner CORNER``) runs the OTA and C-V decks through signoff's header and
 netlist, builds the model in Verilator in a temporary folder, runs the step of
 the ``f3db`` bench on it (100 mV at 15 us, sampled as ``clk`` falls, analysed by
-``fromb.stepresponse``), then runs ``benches/f3db.sp`` again on transistors
-through the same header and netlist. ``f3db_error_pct`` is the magnitude of the
+``fromb.stepresponse``), and runs ``benches/f3db.sp`` again on transistors
+through the same header and netlist, as a second process beside the block runs
+and the model, since it needs nothing of their fit. ``f3db_error_pct`` is the magnitude of the
 difference over the transistors' figure. ``thd_2vpp_dbc`` is the model's THD at
 2 Vpp differential output and 25 kHz, four coherent periods after 100 us, with
 the input set from the model's own gain at 25 kHz. It is run at the corner's own
@@ -168,7 +169,7 @@ supply, and its row is held at typical (3.3 V) only.
 The figures below are from the CI run on a clean clone of commit 21eaa72
 (``signoff run signoff/fromb.toml``, SIGNOFF PASS), on the schematic with the
 first integrator's merged extraction and the cutoff banks parked in the
-transistors' run. The bench's CPU time is in ``doc/benches.rst``.
+transistors' run. The bench's CPU time is in *Benches*.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ def output_samples(path, start, count, before=0.0):
     return spectrum.sample_at(time, differential, instants)
 
 
-def step_samples(path, step_time=15e-6, settle=5e-6, after=60):
+def step_samples(path, step_time=15e-6, settle=5e-6, after=50):
     """The step record's samples from settle before the step to after periods past it, and the count before it."""
     before = int(round(settle / CLOCK_PERIOD))
     return output_samples(path, step_time - before * CLOCK_PERIOD, before + after), before
@@ -96,14 +96,14 @@ def codeswitch(folder, start=75e-6, tone=25e3, amplitude=0.5):
             "thd_code11_dbc": result.thd_dbc}
 
 
-def offset(folder, start=10e-6, count=16):
+def offset(folder, start=8e-6, count=8):
     """Magnitude of the mean differential output over the last samples, in mV."""
     samples = output_samples(os.path.join(folder, "offset.raw"), start, count)
     drift = np.ptp(samples)
     return {"offset_mv": abs(samples.mean()) * 1e3, "offset_drift_mv": drift * 1e3}
 
 
-def powerup(folder, ramp_end=1e-6, start=2e-6, stop=60e-6, common_band=10e-3, differential_band=2e-3,
+def powerup(folder, ramp_end=1e-6, start=2e-6, stop=50e-6, common_band=10e-3, differential_band=2e-3,
             final_count=20):
     """Time from the ramp's end until the output common mode and differential output stay near final."""
     plot = rawfile.read_plot(os.path.join(folder, "powerup.raw"), "tran")

@@ -191,7 +191,7 @@ rinn inn0 inn 500
 xinwirep inp 0 cparasitic c=100f
 xinwiren inn 0 cparasitic c=100f
 
-xdut vdd vdd_dig 0 clk inp inn outp outn 0 0 vdd_dig vdd_dig fromb_biquad_probe
+xdut vdd vdd_dig 0 clk inp inn outp outn {banks} fromb_biquad_probe
 {load}
 {extra}
 {start}
@@ -206,6 +206,8 @@ FROZEN_START = {
     "p1": ".nodeset v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p2)=0 v(xdut.p2d)=0",
     "p2": ".nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}",
 }
+# the bank lines bank_join0 bank_join1 bank_park0 bank_park1 for each cutoff code held static
+BANK_LINES = {"00": "0 0 vdd_dig vdd_dig", "11": "vdd_dig vdd_dig 0 0"}
 RUNNING_CLOCK = "vclk clk0 0 pulse(0 {vdd_dig} 0 1n 1n 249n 500n)"
 RUNNING_LOAD = "xload vdd 0 outp outn xdut.p1 xdut.p1b xdut.p2 xdut.p2b dsload"
 STATIC_LOAD = """vphs phs 0 {sample}
@@ -224,8 +226,8 @@ def running_start(root):
         return handle.read().strip()
 
 
-def transient_state(root, header, netlist, folder, title, settle=20e-6):
-    """Node values at the ends of p1 and p2 of the running filter."""
+def transient_state(root, header, netlist, folder, title, settle=10e-6, code="00"):
+    """Node values at the ends of p1 and p2 of the running filter at a static cutoff code."""
     text = open(netlist).read()
     ota, internal = probe_ota(text, tied=False)
     nodes = node_list(internal)
@@ -237,7 +239,8 @@ def transient_state(root, header, netlist, folder, title, settle=20e-6):
         control.append(f"meas tran {key(node)}__p2 find v({node}) at={t_p2:.9g}")
     deck = TOP.format(title=title + " transient", header=header, netlist=netlist, root=root, ota=ota,
                       filter=probe_filter(root, {o: "" for o in OTAS}), clock=RUNNING_CLOCK,
-                      load=RUNNING_LOAD, extra="", start=running_start(root), control="\n".join(control))
+                      load=RUNNING_LOAD, extra="", start=running_start(root), control="\n".join(control),
+                      banks=BANK_LINES[code])
     path = os.path.join(folder, "transient.sp")
     open(path, "w").write(deck)
     figures = run(path, os.path.join(folder, "transient.log"))
@@ -269,7 +272,7 @@ def ties(state):
     return params
 
 
-def phase_deck(root, header, netlist, folder, title, phase, state, internal, control, extra=""):
+def phase_deck(root, header, netlist, folder, title, phase, state, internal, control, extra="", code="00"):
     """A deck frozen in phase, tied at DC to state, that checks its .op before control runs."""
     text = open(netlist).read()
     ota, _ = probe_ota(text)
@@ -287,7 +290,7 @@ def phase_deck(root, header, netlist, folder, title, phase, state, internal, con
     deck = TOP.format(title=f"{title} {phase}", header=header, netlist=netlist, root=root, ota=ota,
                       filter=probe_filter(root, ties(state)), clock=clock, load=load,
                       extra=extra + "\n" + references, start=frozen_start(phase, state),
-                      control="\n".join(check + control))
+                      control="\n".join(check + control), banks=BANK_LINES[code])
     path = os.path.join(folder, f"{phase}.sp")
     open(path, "w").write(deck)
     figures = run(path, os.path.join(folder, f"{phase}.log"))

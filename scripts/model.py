@@ -8,6 +8,7 @@ import math
 import os
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -20,6 +21,25 @@ THD_OUTPUT_VPP = 2.0
 def main():
     header, netlist, folder = phasedeck.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # the transistors' step response is the longest run and needs nothing of the fit, so it runs
+    # beside the block runs and the model (one more ngspice process, still one thread)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(blockruns.run_f3db, folder, header, netlist)
+        figures = model_figures(folder, header, netlist, vdd)
+        transistors = transistor_run.result()
+    figures["transistor_f3db_khz"] = transistors["f3db_khz"]
+    figures["transistor_gain_db"] = transistors["gain_db"]
+    figures["f3db_error_pct"] = abs(figures["model_f3db_khz"] - transistors["f3db_khz"]) / transistors["f3db_khz"] * 100
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise modelfit.FitError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def model_figures(folder, header, netlist, vdd):
+    """The block runs, their fit and the model built from it, with the model's figures."""
     parameters, figures = blockruns.fit(folder, header, netlist, vdd)
 
     with tempfile.TemporaryDirectory(prefix="fromb_model_") as build:
@@ -37,17 +57,7 @@ def main():
     figures["hd3_2vpp_dbc"] = distortion.harmonic_dbc(3)
     figures["thd_2vpp_output_vpp"] = 2 * distortion.fundamental
     figures["thd_2vpp_input_vpp"] = input_vpp
-
-    transistors = blockruns.run_f3db(folder, header, netlist)
-    figures["transistor_f3db_khz"] = transistors["f3db_khz"]
-    figures["transistor_gain_db"] = transistors["gain_db"]
-    figures["f3db_error_pct"] = abs(model_f3db / 1e3 - transistors["f3db_khz"]) / transistors["f3db_khz"] * 100
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise modelfit.FitError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Loop gain and phase margin of each OTA's differential and CMFB loops, in p1 and p2."""
 
+import argparse
 import os
 import sys
 
@@ -62,9 +63,13 @@ def loop_margin(loop, path):
     return loopgain.margin(voltage["frequency"], loop_gain)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--code", choices=sorted(phasedeck.BANK_LINES), default="00",
+                        help="cutoff code whose banks the filter holds joined")
+    code = parser.parse_args(argv).code
     header, netlist, folder = phasedeck.environment()
-    state, internal = phasedeck.transient_state(ROOT, header, netlist, folder, "fromb stability")
+    state, internal = phasedeck.transient_state(ROOT, header, netlist, folder, "fromb stability", code=code)
 
     lines = []
     for phase in ("p1", "p2"):
@@ -75,7 +80,7 @@ def main():
                 paths[ota, loop] = os.path.join(folder, f"loop_{phase}_{loop}_{ota[1:]}")
                 control += loop_control(ota, loop, paths[ota, loop])
         figures = phasedeck.phase_deck(ROOT, header, netlist, folder, "fromb stability", phase,
-                                       state[phase], internal, control)
+                                       state[phase], internal, control, code=code)
         lines.append(f"tie_error_mv = {figures['tie_error_mv']:.3f}")
         for (ota, loop), path in paths.items():
             prefix = f"{loop}_{ota[1:]}"

@@ -38,7 +38,7 @@ def test_offset_is_a_magnitude(tmp_path):
 
 
 def test_offset_uses_the_last_samples(tmp_path):
-    held_output(tmp_path / "offset.raw", 18.5e-6, lambda t: np.where(t < 9.5e-6, 0.5, -0.003))
+    held_output(tmp_path / "offset.raw", 12.5e-6, lambda t: np.where(t < 7.5e-6, 0.5, -0.003))
     assert benchpost.offset(str(tmp_path))["offset_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
@@ -55,7 +55,7 @@ def test_f3db_of_the_design_response(tmp_path):
         index = np.round((t - SAMPLE_INSTANT) / PERIOD).astype(int) - step_index
         return 0.1 * np.where(index >= 1, response[np.clip(index - 1, 0, count - 1)], 0.0)
 
-    held_output(tmp_path / "f3db.raw", 47e-6, output)
+    held_output(tmp_path / "f3db.raw", 42e-6, output)
     figures = benchpost.f3db(str(tmp_path))
     expected, gain = design.f3db(ratios)
     assert figures["f3db_khz"] == pytest.approx(expected / 1e3, rel=1e-3)
@@ -153,7 +153,7 @@ def test_stopped_clock_fails(tmp_path):
     plot_path = tmp_path / "offset.raw"
     starts = np.arange(0.0, 21e-6, PERIOD)
     time = (starts[:, None] + GRID[None, :]).ravel()
-    line = np.where(time > 15e-6, 3.3, np.tile(P1, starts.size))
+    line = np.where(time > 10e-6, 3.3, np.tile(P1, starts.size))
     table = np.column_stack((time, np.full_like(time, 2.202), np.full_like(time, 2.198), line))
     plot_path.write_bytes(binary_plot("Transient Analysis", table, ["time", "v(outp)", "v(outn)", "v(xdut.p1)"]))
     with pytest.raises(spectrum.SpectrumError, match="crossings"):

@@ -46,7 +46,7 @@ integrator 1 so that its peak swing equals the output's, and rounds to units of
 
 The rounded ratios give an ideal -3 dB frequency of 100.10 kHz and 0 dB of gain.
 Codes 01, 10 and 11 of `fc_sel` join the banks and move it to 50.22, 33.58 and
-25.23 kHz with Q held near 0.70. `doc/datasheet.rst` gives the pins, the codes and
+25.23 kHz with Q held near 0.70. *Fromb datasheet* gives the pins, the codes and
 the results at every corner.
 The output is valid at the end of p1, when integrator 2 holds, and the converter
 samples it as p1 falls.
@@ -178,13 +178,13 @@ from the GDS that `make layout` writes.
 
 ## Documents
 
-- `doc/datasheet.rst`: the filter's function, pins, operating conditions, cutoff
+- *Fromb datasheet* (`doc/datasheet.rst`): the filter's function, pins, operating conditions, cutoff
   codes and results at every corner, and what is not verified.
-- `doc/benches.rst`: what each bench runs, its figures and its CPU time.
-- `doc/design_notes.rst`: design failures met so far, with cause and fix.
-- `doc/design_review.rst`: the review of the plan and the test or run that covers
+- *Benches* (`doc/benches.rst`): what each bench runs, its figures and its CPU time.
+- *Design notes* (`doc/design_notes.rst`): design failures met so far, with cause and fix.
+- *Design review* (`doc/design_review.rst`): the review of the plan and the test or run that covers
   each case.
-- `doc/crossings.rst`: the blocks at the crossings of the specification's ranges.
-- `doc/logic.rst`: `fromb_ctrl`, the cutoff control, with its benches and its flow.
-- `doc/model.rst`: the real-number model, its fit, its agreement with the
+- *Crossings* (`doc/crossings.rst`): the blocks at the crossings of the specification's ranges.
+- *Cutoff control* (`doc/logic.rst`): `fromb_ctrl`, the cutoff control, with its benches and its flow.
+- *Real-number model* (`doc/model.rst`): the real-number model, its fit, its agreement with the
   transistors and the sweep.
