@@ -20,7 +20,8 @@ measures. ``powerup`` starts from zero on every node.
 
 The simulator runs with ``method=gear reltol=1e-3`` and its default gmin, and the
 psr deck with abstol 1e-11, and at reltol 3e-4 where vdd is 3.6 V (see the design
-notes, Simulator stops at the clock pin). The
+notes, Simulator stops at the clock pin); the code-switch deck at reltol 2e-3 (see
+the design notes, CI over its CPU budget). The
 first integrator's core is simulated from its extraction with each capacitor's
 units merged into one kit device (``make extract``).
 
@@ -118,7 +119,7 @@ units merged into one kit device (``make extract``).
    * - ``codeswitch``
      - the whole filter with ``fromb_ctrl`` in d_cosim (Verilator through
        vlnggen), code 11 written at 3 us, a 1.0 Vpp differential 25 kHz input,
-       one coherent tone period from 75 us, at typ only
+       one coherent tone period from 75 us, at typ only and at reltol 2e-3
      - ``gain_25k_db``, ``park_to_join_ns``, ``join_us``, ``thd_code11_dbc``
      - 70 us after the join, 40 us
    * - ``logic``

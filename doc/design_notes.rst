@@ -277,20 +277,25 @@ CI over its CPU budget
    - ``chgtol`` 3e-13 and 1e-12 in place of 1e-14: 2.6 and 3.5 times fewer
      timepoints, but THD at typ read -88.6 dBc against -79.7, the f3db, powerup
      and two psr runs stopped with "timestep too small" at ``inp`` or ``clk``,
-     and the code-switch run ended without a message at 15 us;
+     and so did the code-switch run, at 15 us;
    - a largest step of 25 or 100 ns in place of 10: 3 and 5% less CPU, and psr
      moved by 0.17 dB;
    - looser tolerances for the recovery only, by ``stop``, ``option`` and
      ``resume``: ngspice kept the tolerances that the transient started with;
    - psr at 3.6 V at reltol 1e-3 with abstol 1e-11: fast sample 1 stopped at
-     4.0 us at ``clk``, so 3.6 V keeps reltol 3e-4;
+     4.0 us at ``clk``, and at reltol 5e-4 fast sample 3 at 27 us, so 3.6 V keeps
+     reltol 3e-4;
    - a start state nearer the running one: the slowest mode after the start is
      the output common mode following vcmo, which the switched branches' mean
      current moves from its ladder value by 2 mV at typ and 74 mV at slow_hot,
      with a time constant near 5 us; no constant ``.ic`` serves every corner.
 
    Now the two longest project rows, code switch and power-up, lead the project's
-   rows; the model bench runs its transistor step beside its block runs and
+   rows; the code-switch deck runs at reltol 2e-3, since its row reads a gain to
+   0.5 dB (from that run's deck at typ, alone with six other runs: 308 s of
+   transient against 474 s, the gain -2.894 dB against -2.906 dB, and the
+   coherence check passed; a largest step of 50 ns as well saved 5% more and was
+   not kept); the model bench runs its transistor step beside its block runs and
    model; ``.ci/run`` starts the drawn core's configuration once the filter's
    spec check has ended, beside its faults; the f3db and model step records end
    25 us after the step instead of 30 (on the raw files of the 21eaa72 run f3db

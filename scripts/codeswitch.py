@@ -51,6 +51,8 @@ CONTROL = """.csparam logic_half={{vdd_dig/2}}
 * ngspice cuts trtol to 1 for the bridges, which doubles the run; the filter keeps
 * the default of every other transient bench, and the bridges' edges are breakpoints
 set xtrtol=7
+* the row reads a gain to 0.5 dB: reltol 2e-3 moved it by 0.012 dB and takes a third less CPU
+option reltol=2e-3
 set filetype=binary
 set half = $&logic_half
 save v(outp) v(outn) v(xdut.p1) v(bank_join1) v(bank_park1) v(bank_join0) v(bank_park0)

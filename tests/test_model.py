@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -15,13 +17,23 @@ SWITCH_EDGE = 200
 
 
 @pytest.fixture(scope="module")
-def ideal(tmp_path_factory):
-    return model.build(IDEAL, str(tmp_path_factory.mktemp("ideal")))
+def executables(tmp_path_factory):
+    """Both models, each compiled by its own Verilator process at the same time."""
+    folders = {name: str(tmp_path_factory.mktemp(name)) for name in ("ideal", "limited")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        builds = {name: pool.submit(model.build, parameters, folders[name])
+                  for name, parameters in (("ideal", IDEAL), ("limited", LIMITED))}
+        return {name: build.result() for name, build in builds.items()}
 
 
 @pytest.fixture(scope="module")
-def limited(tmp_path_factory):
-    return model.build(LIMITED, str(tmp_path_factory.mktemp("limited")))
+def ideal(executables):
+    return executables["ideal"]
+
+
+@pytest.fixture(scope="module")
+def limited(executables):
+    return executables["limited"]
 
 
 def design_units():
