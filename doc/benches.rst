@@ -166,31 +166,33 @@ both is 0.2 dB. Those runs used the first clock generator and the schematic core
 Offset over 100 samples
 -----------------------
 
-``make offset-mc OFFSET_JOBS=5`` ran the offset bench at typ with 100 fixed-seed
+``make offset-mc OFFSET_JOBS=8`` ran the offset bench at typ with 100 fixed-seed
 mismatch samples (``signoff sim signoff/fromb.toml offset --corner typ --samples 100``
-at commit 6d42aea, whose circuits and offset bench are those of commit 58a84c3, with
-the cutoff banks parked and the extracted core), and ``scripts/offset_mc.py`` read
-each sample's signed output offset. Samples 39 and 92 stopped with "timestep too
-small" at node clk on a falling clk edge and gave no figure, which is listed in
-``signoff/pending``. Over the other 98 the mean is -0.34 mV, the sigma 3.18 mV
-against the 4 mV budget, and the worst sample 7.60 mV.
+at commit ee2be56, with the cutoff banks parked and the extracted core, 106.7 CPU-minutes
+and 14.1 minutes on 8 cores), and ``scripts/offset_mc.py`` read each sample's signed
+output offset. All 100 samples gave a figure: the mean is -0.31 mV, the sigma 3.17 mV
+against the 4 mV budget, and the worst sample 7.69 mV (sample 56). An earlier run at
+commit 6d42aea, whose records ran to 18.1 us, lost samples 39 and 92 to "timestep too
+small" at node clk on a falling clk edge; over its other 98 the sigma was 3.18 mV.
 ``scripts/datasheet_plots.py`` draws them in ``doc/offset_histogram.png``. The run is
 made once, outside CI.
 
 CPU time a run
 --------------
 
-Each run is one ngspice thread. ``scripts/bench_times.py`` takes the time of each
-run from its run folder (from the deck's writing to the last file written), and
-``.ci/run`` prints that table and the CPU time of the whole run.
+Each run is one ngspice thread, except a run of the model bench, which runs its
+transistor step as a second process beside its block runs and model.
+``scripts/bench_times.py`` takes the time of each run from its run folder (from the
+deck's writing to the last file written), which for the model bench is its wall time,
+not its CPU time, and ``.ci/run`` prints that table and the CPU time of the whole run.
 
-The figures below are from the CI run on a clean clone of commit 21eaa72, whose
+The figures below are from the CI run on a clean clone of commit ee2be56, whose
 benches and sources are the ones described here (``bash .ci/run`` with an empty HOME
-on the 8-core machine): 33.8 minutes on 8 cores and 186.3 CPU-minutes in all (user
-and system time of everything that CI ran), of which the bench runs took 178.7
-minutes. Both are over CI's budget of 30 minutes and 180 CPU-minutes, which
-``signoff/pending`` lists. Each run is slower with all eight cores busy than alone
-(f3db at typ 227 s alone).
+on the 8-core machine): 24.8 minutes on 8 cores and 156.1 CPU-minutes in all (user
+and system time of everything that CI ran), against CI's budget of 30 minutes and
+180 CPU-minutes; the bench runs' times add up to 149.4 minutes. f3db at typ took
+174 s in this run, and 168 s in a ``signoff sim`` run beside three others. The drawn
+core's configuration ran beside the filter's planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -203,13 +205,13 @@ minutes. Both are over CI's budget of 30 minutes and 180 CPU-minutes, which
    * - ``fromb/clkgen``
      - 4
      - 17
-     - 21
-     - 1.3
+     - 22
+     - 1.2
    * - ``fromb/codeswitch``
      - 1
-     - 582
-     - 582
-     - 9.7
+     - 346
+     - 346
+     - 5.8
    * - ``fromb/cv``
      - 4
      - 1
@@ -217,14 +219,14 @@ minutes. Both are over CI's budget of 30 minutes and 180 CPU-minutes, which
      - 0.1
    * - ``fromb/f3db``
      - 4
-     - 183
-     - 225
-     - 13.8
+     - 165
+     - 201
+     - 12.2
    * - ``fromb/flow``
      - 1
      - 51
      - 51
-     - 0.9
+     - 0.8
    * - ``fromb/logic``
      - 1
      - 24
@@ -233,53 +235,58 @@ minutes. Both are over CI's budget of 30 minutes and 180 CPU-minutes, which
    * - ``fromb/lvlshift``
      - 4
      - 2
-     - 4
-     - 0.2
+     - 2
+     - 0.1
    * - ``fromb/model``
      - 4
-     - 226
-     - 266
-     - 16.5
+     - 170
+     - 213
+     - 12.9
    * - ``fromb/noise``
      - 4
-     - 83
-     - 107
-     - 6.5
+     - 47
+     - 62
+     - 3.6
    * - ``fromb/offset``
      - 10
-     - 80
-     - 93
-     - 14.4
+     - 48
+     - 56
+     - 8.6
    * - ``fromb/ota``
      - 4
-     - 10
-     - 23
+     - 12
+     - 22
      - 1.0
    * - ``fromb/power``
      - 1
-     - 131
-     - 131
-     - 2.2
+     - 137
+     - 137
+     - 2.3
    * - ``fromb/powerup``
      - 4
-     - 275
-     - 307
-     - 19.6
+     - 213
+     - 245
+     - 15.2
    * - ``fromb/psr``
      - 12
-     - 227
-     - 422
-     - 58.8
+     - 213
+     - 418
+     - 55.2
    * - ``fromb/ref``
      - 4
-     - 20
-     - 29
-     - 1.6
+     - 19
+     - 25
+     - 1.5
    * - ``fromb/stability``
      - 4
-     - 90
-     - 127
-     - 7.4
+     - 50
+     - 69
+     - 4.0
+   * - ``fromb/stability_code11``
+     - 1
+     - 60
+     - 60
+     - 1.0
    * - ``fromb/startup``
      - 8
      - 1
@@ -287,11 +294,11 @@ minutes. Both are over CI's budget of 30 minutes and 180 CPU-minutes, which
      - 0.6
    * - ``fromb/thd``
      - 4
-     - 280
-     - 332
-     - 20.7
+     - 262
+     - 316
+     - 19.6
    * - ``fromb_int1_core/transfer``
      - 4
-     - 45
-     - 54
-     - 3.3
+     - 43
+     - 52
+     - 3.1

@@ -248,7 +248,9 @@ Simulator stops at the clock pin
    1e-3. The psr bench now runs with abstol 1e-11 (10 pA against the microamperes
    of every branch), under which both typ samples run through, and at 3.6 V with
    reltol 3e-4 as well. The two offset samples were not run again: the CI's ten
-   samples run through, and the stops are listed in ``signoff/pending``.
+   samples run through, and the stops are listed in ``signoff/pending``. In the
+   next 100-sample run (commit ee2be56, records ending at 12.1 us instead of 18.1)
+   every sample ran through, which does not show that the cause is gone.
 
 CI over its CPU budget
    With the banks, level shifters, model and code-switch run in, the first CI

@@ -412,8 +412,8 @@ reading and hand calculation. Cases B1 to B8 are its findings.
      - The logic switches the cutoff on transistors at typ only, while the
        specification asks for the whole circuit with its logic at every corner.
      - medium
-     - Not fixed: three more code-switch runs would cost about 25 CPU-minutes,
-       beyond the CI budget.
+     - Not fixed: three more code-switch runs would cost about 18 CPU-minutes
+       and take CI to about 174 of its 180 CPU-minutes (CI run of ee2be56).
      - pending (``codeswitch_corners``)
    * - B5
      - CI CPU would pass 180 CPU-minutes once the banks, the level shifters,
@@ -423,7 +423,10 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        switches one device a plate, and the level shifter is six devices, so
        the banks and shifters add 64 PSP instances, not 112. The code-switch
        run keeps ngspice's default truncation tolerance with the XSPICE bridges
-       (half the CPU, 0.002 dB apart from the reduced tolerance).
+       (half the CPU, 0.002 dB apart from the reduced tolerance). With shorter
+       records, the code-switch deck at reltol 2e-3 and the longest project rows
+       first (*Design notes*, CI over its CPU budget), CI on a clean clone of
+       ee2be56 took 156.1 CPU-minutes and 24.8 minutes.
      - *Benches* CPU table from the CI run
    * - B6
      - A zero-margin n cascode replica moves the OTA's low clip, which no used
@@ -450,6 +453,6 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        stability bench at code 11 (both banks joined, typ) reads crossovers of
        5.5 to 16.1 MHz against 9.4 to 20.6 MHz at code 00, and margins of 88.2
        to 91.0 degrees (``signoff sim signoff/fromb.toml stability_code11
-       --corner typ``, before the CI run below).
+       --corner typ``, and the same in the CI run of ee2be56).
      - ``model`` prints the settling errors; rows ``dm_pm_code11`` and
        ``cm_pm_code11`` (bench ``stability_code11``, typ)

@@ -189,8 +189,9 @@ unreset register can leave every output known in RTL simulation.
      - reference mismatches of ``ready`` and the bank lines, break-before-make
        and overlap misses, tone misses, model assertions and lint warnings
    * - ``tone_error_db_max``
-     - 0.000
-     - worst tone reading against -3.01 dB (37 readings)
+     - 0.071
+     - worst tone reading against -3.01 dB (37 readings; at code 11 the model
+       reads -2.940 dB, its -3 dB frequency being 25.22 kHz)
    * - ``checks``
      - 13517
      - output checks of the testbench
@@ -201,7 +202,7 @@ unreset register can leave every output known in RTL simulation.
      - 0
      - unknown register bits in the same samples
 
-The figures come from the CI run on a clean clone of commit 21eaa72
+The figures come from the CI run on a clean clone of commit ee2be56
 (``signoff run signoff/fromb.toml``, SIGNOFF PASS), around the real-number model
 ``model/fromb_model.sv``; the bench's CPU time is in *Benches*. The planted fault ``tests/faults/ctrl_join_before_park.patch``
 closes a joining bank's join on the edge that opens its park. On a patched copy
@@ -256,7 +257,7 @@ violations.
      - 0
      - 0
 
-The slacks are from the CI run on a clean clone of commit 21eaa72. The worst
+The slacks are from the CI run on a clean clone of commit ee2be56. The worst
 setup paths are the 10 ns bounds of the crossings, the ``ready`` mask from the
 write toggle among them. The router ended with 0 violations, and no net is
 unrouted or breaks an antenna rule. The cell counts below are from the run at

@@ -166,7 +166,7 @@ difference over the transistors' figure. ``thd_2vpp_dbc`` is the model's THD at
 the input set from the model's own gain at 25 kHz. It is run at the corner's own
 supply, and its row is held at typical (3.3 V) only.
 
-The figures below are from the CI run on a clean clone of commit 21eaa72
+The figures below are from the CI run on a clean clone of commit ee2be56
 (``signoff run signoff/fromb.toml``, SIGNOFF PASS), on the schematic with the
 first integrator's merged extraction and the cutoff banks parked in the
 transistors' run. The bench's CPU time is in *Benches*.
@@ -180,28 +180,28 @@ transistors' run. The bench's CPU time is in *Benches*.
      - slow_hot
      - fast
    * - model f3db, kHz
-     - 100.048
-     - 99.432
-     - 99.305
-     - 100.360
+     - 100.044
+     - 99.428
+     - 99.301
+     - 100.356
    * - transistor f3db, kHz
-     - 99.967
-     - 99.684
-     - 99.575
-     - 100.174
+     - 99.963
+     - 99.678
+     - 99.572
+     - 100.172
    * - ``f3db_error_pct`` (limit 2)
-     - 0.081
-     - 0.253
+     - 0.082
+     - 0.250
      - 0.272
-     - 0.185
+     - 0.184
    * - model f3db at code 01, kHz
      - 50.20
      - 49.92
      - 49.86
-     - 50.35
+     - 50.34
    * - model f3db at code 10, kHz
      - 33.57
-     - 33.39
+     - 33.38
      - 33.35
      - 33.66
    * - model f3db at code 11, kHz
@@ -253,8 +253,8 @@ transistors' run. The bench's CPU time is in *Benches*.
 
 The model reads 0.08 to 0.27% from the transistors, and every code lies within 1% of the design script. The slowest settling,
 integrator 2 in p2 at slow_hot, leaves 156 ppm. Of each run's CPU time the
-transistors' f3db deck takes 2.3 to 2.7 minutes, the Verilator build about
-15 s and the block runs about 8 s. At slow_hot the output limit is 0.40 V a
+transistors' f3db deck takes 2.8 to 3.5 minutes of wall time beside the rest,
+which (block runs, Verilator build and model runs) ends in about half a minute. At slow_hot the output limit is 0.40 V a
 side at 3.0 V, so 2 Vpp clips there, and the THD figure of that corner is not a
 row.
 
