@@ -192,7 +192,10 @@ on the 8-core machine): 24.8 minutes on 8 cores and 156.1 CPU-minutes in all (us
 and system time of everything that CI ran), against CI's budget of 30 minutes and
 180 CPU-minutes; the bench runs' times add up to 149.4 minutes. f3db at typ took
 174 s in this run, and 168 s in a ``signoff sim`` run beside three others. The drawn
-core's configuration ran beside the filter's planted faults.
+core's configuration ran beside the filter's planted faults. A second CI run, on a
+clean clone of commit ad10aed, which changed only documents, took 26.2 minutes and
+169.1 CPU-minutes (bench runs 163.0 minutes, psr 61.5 against 55.2): the same work
+varies by some 8% from run to run on this machine.
 
 .. list-table::
    :header-rows: 1
