@@ -413,7 +413,8 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        specification asks for the whole circuit with its logic at every corner.
      - medium
      - Not fixed: three more code-switch runs would cost about 18 CPU-minutes
-       and take CI to about 174 of its 180 CPU-minutes (CI run of ee2be56).
+       and take CI to 174 or 187 of its 180 CPU-minutes (CI runs of ee2be56 and
+       ad10aed).
      - pending (``codeswitch_corners``)
    * - B5
      - CI CPU would pass 180 CPU-minutes once the banks, the level shifters,
