@@ -20,6 +20,12 @@ SPREAD_WINDOW = 40e-9
 SPREAD_STEP = 2e-9
 # a tenth of the output ripple that the psr limit of 45 dB allows at 50 mV
 DRIFT_LIMIT = 28e-6
+# the step of benches/f3db.sp (at tstep, 100 mV differential, run to 42 us), read from
+# STEP_SETTLE before it to STEP_AFTER clock periods past it; the model's step is the same
+STEP_TIME = 15e-6
+STEP_HEIGHT = 0.1
+STEP_SETTLE = 5e-6
+STEP_AFTER = 50
 
 
 def read_output(path):
@@ -39,13 +45,13 @@ def output_samples(path, start, count, before=0.0):
     return spectrum.sample_at(time, differential, instants)
 
 
-def step_samples(path, step_time=15e-6, settle=5e-6, after=50):
+def step_samples(path, step_time=STEP_TIME, settle=STEP_SETTLE, after=STEP_AFTER):
     """The step record's samples from settle before the step to after periods past it, and the count before it."""
     before = int(round(settle / CLOCK_PERIOD))
     return output_samples(path, step_time - before * CLOCK_PERIOD, before + after), before
 
 
-def f3db(folder, step_time=15e-6, settle=5e-6, step_height=0.1):
+def f3db(folder, step_time=STEP_TIME, settle=STEP_SETTLE, step_height=STEP_HEIGHT):
     samples, before = step_samples(os.path.join(folder, "f3db.raw"), step_time, settle)
 
     # the period that starts with the step holds the first sample that sees it

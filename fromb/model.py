@@ -8,16 +8,17 @@ import subprocess
 
 import numpy as np
 
-from fromb import spectrum, stepresponse
+from fromb import benchpost, spectrum, stepresponse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join(ROOT, "model", "fromb_model.sv")
 TESTBENCH = os.path.join(ROOT, "model", "fromb_model_tb.cpp")
-CLOCK_PERIOD = 500e-9
-STEP_TIME = 15e-6
-STEP_HEIGHT = 0.1
-STEP_BEFORE = 10
-STEP_AFTER = 50
+CLOCK_PERIOD = benchpost.CLOCK_PERIOD
+# the f3db bench's step and record
+STEP_TIME = benchpost.STEP_TIME
+STEP_HEIGHT = benchpost.STEP_HEIGHT
+STEP_BEFORE = int(round(benchpost.STEP_SETTLE / CLOCK_PERIOD))
+STEP_AFTER = benchpost.STEP_AFTER
 TONE = 25e3
 TONE_START = 100e-6
 TONE_PERIODS = 4
