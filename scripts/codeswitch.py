@@ -16,8 +16,9 @@ from fromb import benchpost, phasedeck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
-CODE00 = "xdut vdd vdd_dig 0 clk inp inn outp outn 0 0 vdd_dig vdd_dig fromb_biquad"
-DRIVEN = "xdut vdd vdd_dig 0 clk inp inn outp outn bank_join0 bank_join1 bank_park0 bank_park1 fromb_biquad"
+FILTER = "xdut vdd vdd_dig 0 clk inp inn outp outn {banks} fromb_biquad"
+CODE00 = FILTER.format(banks=phasedeck.BANK_LINES["00"])
+DRIVEN = FILTER.format(banks="bank_join0 bank_join1 bank_park0 bank_park1")
 AMPLITUDE = 0.5
 TONE = 25e3
 WINDOW_START = 75e-6
