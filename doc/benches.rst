@@ -194,8 +194,10 @@ and system time of everything that CI ran), against CI's budget of 30 minutes an
 174 s in this run, and 168 s in a ``signoff sim`` run beside three others. The drawn
 core's configuration ran beside the filter's planted faults. A second CI run, on a
 clean clone of commit ad10aed, which changed only documents, took 26.2 minutes and
-169.1 CPU-minutes (bench runs 163.0 minutes, psr 61.5 against 55.2): the same work
-varies by some 8% from run to run on this machine.
+169.1 CPU-minutes (bench runs 163.0 minutes, psr 61.5 against 55.2), and a third, on
+a clean clone of commit f3e7b28, whose code changes left every deck as it was, 27.4
+minutes and 173.0 CPU-minutes: the same work varies by up to 11% from run to run on
+this machine, and the CPU budget's margin is 4 to 13%.
 
 .. list-table::
    :header-rows: 1
