@@ -29,16 +29,16 @@ netlists: $(NETLISTS)
 design:
 	$(PYTHON) -m fromb.design
 
-f3db: deps netlists
+f3db: deps netlists extract
 	signoff sim $(CONFIG) f3db --corner $(CORNER)
 
-thd: deps netlists
+thd: deps netlists extract
 	signoff sim $(CONFIG) thd --corner $(CORNER) --at amp=$(AMP)
 
-psr: deps netlists
+psr: deps netlists extract
 	signoff sim $(CONFIG) psr --corner $(CORNER) --samples 3
 
-noise: deps netlists
+noise: deps netlists extract
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 cv: deps build/netlist/fromb_capunit.spice
@@ -57,13 +57,13 @@ flow: deps
 sweep: deps build/netlist/fromb_capunit.spice build/netlist/fromb_ota.spice build/netlist/fromb_bias.spice
 	$(PYTHON) scripts/sweep.py --corner $(CORNER)
 
-test: deps
+test: deps netlists extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists extract
 	signoff run $(CONFIG)
 
-crossings: deps netlists
+crossings: deps netlists extract
 	$(PYTHON) scripts/crossings.py
 
 # 100-sample offset run at typ, outside CI
@@ -71,7 +71,7 @@ OFFSET_JOBS ?= 2
 OFFSET_OUT := build/signoff/offset-mc
 
 .PHONY: offset-mc
-offset-mc: deps netlists
+offset-mc: deps netlists extract
 	@status=0; \
 	signoff sim $(CONFIG) offset --corner typ --samples 100 -j $(OFFSET_JOBS) --out $(OFFSET_OUT) || status=$$?; \
 	$(PYTHON) scripts/offset_mc.py $(OFFSET_OUT) --samples 100 || status=1; \

@@ -1,4 +1,4 @@
-fromb f3db: 100 mV differential step, output sampled as p1 falls
+fromb f3db: 100 mV differential step, output read from the held sample before p1 falls
 
 .param tstep=15u
 

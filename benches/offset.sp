@@ -1,4 +1,4 @@
-fromb offset: zero input, output sampled as p1 falls
+fromb offset: zero input, output read from the held sample before p1 falls
 
 vdd vdd 0 {vdd}
 vinp inp0 0 2.2

@@ -1,4 +1,4 @@
-fromb psr: 50 mV peak, 30 kHz on vdd, zero input, output sampled as p1 falls
+fromb psr: 50 mV peak, 30 kHz on vdd, zero input, output read from the held sample before p1 falls
 
 vdd vdd 0 sin({vdd} 0.05 30k)
 vinp inp0 0 2.2
@@ -17,8 +17,8 @@ if supply > 3.5
   option reltol=3e-4
 end
 set filetype=binary
-save v(outp) v(outn) v(xdut.p1)
+save v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(vdd)
 tran 10n 59.5u
-write psr.raw v(outp) v(outn) v(xdut.p1)
+write psr.raw v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(vdd)
 .endc
 .end

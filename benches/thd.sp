@@ -1,4 +1,4 @@
-fromb thd: 25 kHz tone at amp volts peak-to-peak differential, output sampled as p1 falls
+fromb thd: 25 kHz tone at amp volts peak-to-peak differential, output read from the held sample before p1 falls
 
 .param amp=1.0
 
@@ -11,9 +11,9 @@ vinn inn0 0 sin(2.2 {-amp/4} 25k)
 
 .control
 set filetype=binary
-save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
+save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(vdd)
 tran 10n 71u
-write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1)
+write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(vdd)
 meas tran v1p_max max v(xdut.v1p) from=30u to=70u
 meas tran v1p_min min v(xdut.v1p) from=30u to=70u
 meas tran outp_max max v(outp) from=30u to=70u

@@ -37,7 +37,7 @@ T {31 units, 2.76 pF, weight 1 of integrator 1} -40 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=MJP0p
 l=0.45u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -103,7 +103,7 @@ T {31 units, 2.76 pF, weight 1 of integrator 1} -40 515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 460 0 0 {name=MJP0n
 l=0.45u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -165,7 +165,7 @@ T {62 units, 5.52 pF, weight 2 of integrator 1} -40 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=MJP1p
 l=0.45u
 w=40u
-ng=1
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -178,7 +178,7 @@ T {40 um, 5.5 pF in under 4 ns down to 1.7 V} 320 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=MJS1p
 l=0.45u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -231,7 +231,7 @@ T {62 units, 5.52 pF, weight 2 of integrator 1} -40 915 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 860 0 0 {name=MJP1n
 l=0.45u
 w=40u
-ng=1
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 380 860 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 860 0 0 {name=MJS1n
 l=0.45u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

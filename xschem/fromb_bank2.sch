@@ -165,7 +165,7 @@ T {30 units, 2.67 pF, weight 2 of integrator 2} -40 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=MJP1p
 l=0.45u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -231,7 +231,7 @@ T {30 units, 2.67 pF, weight 2 of integrator 2} -40 915 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 860 0 0 {name=MJP1n
 l=0.45u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -120,19 +120,31 @@ C {devices/lab_pin.sym} 700 -100 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 -100 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {one n unit} 760 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=M9
-l=20u
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -400 0 0 {name=M9
+l=10u
 w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -330 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 940 -300 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 -430 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 -400 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 -370 0 0 {name=l63 sig_type=std_logic lab=pullup}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=M14
+l=10u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -330 0 0 {name=l64 sig_type=std_logic lab=pullup}
+C {devices/lab_pin.sym} 940 -300 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -270 0 0 {name=l37 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {start-up pull-up: long, about 1 uA} 1000 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {start-up pull-up: 0.5/20 as two 10 um halves, 1.4 to 3.7 uA} 1000 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -100 0 0 {name=M10
 l=1u
 w=10u

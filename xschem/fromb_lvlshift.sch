@@ -39,7 +39,7 @@ T {latch on vdd, outputs taken from its nodes} -120 320 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=M3
 l=0.45u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -52,7 +52,7 @@ T {beats M6 by 3x at 1.08 V, ss, -40 C} -40 515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 460 0 0 {name=M4
 l=0.45u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
