@@ -150,8 +150,11 @@ the run.
 The sampled terms of the noise estimate stop at 1 GHz, because above it the
 terminal density of a gate capacitor flattens into its own series-resistance
 noise, which the stored charge does not see. The sweep runs on to 100 GHz, and a
-density that still falls by more than 2.5 times between 1 and 100 GHz voids the
-run. The floor left inside the band makes the estimate pessimistic by some 10%.
+density that still falls by more than ten times between 1 and 100 GHz (faster than
+f^-1/2) voids the run, because a network still rolling off falls as f^-1 or faster.
+The floor left out, from 1 to 100 GHz, is printed for every probe as
+``probe_NAME_PHASE_floor_uvrms``. The floor left inside the band makes the estimate
+pessimistic by some 10%.
 
 Record lengths
 --------------

@@ -85,7 +85,8 @@ def noise_control(folder, phase):
 
 
 def in_band(frequency, density, where):
-    """The density up to BAND_TOP where the rest is a flat floor, else the whole sweep once it has rolled off."""
+    """The density up to BAND_TOP where the rest is a flat floor, else the whole sweep once it has rolled off,
+    and the variance of the floor left out."""
     try:
         noise.check_floor(frequency, density, BAND_TOP, SWEEP_TOP, FLOOR_SPREAD)
     except noise.NoiseError as floor:
@@ -93,9 +94,9 @@ def in_band(frequency, density, where):
             noise.sampled_variance(frequency, density)
         except noise.NoiseError as tail:
             raise noise.NoiseError(f"{where}: {floor}, and {tail}") from None
-        return frequency, density
+        return frequency, density, 0.0
     keep = frequency <= BAND_TOP
-    return frequency[keep], density[keep]
+    return frequency[keep], density[keep], noise.integrate_density(frequency, density, f_low=BAND_TOP)
 
 
 def main():
@@ -115,10 +116,12 @@ def main():
         lines.append(f"tie_error_mv = {figures['tie_error_mv']:.3f}")
         for label, path in files.items():
             plot = rawfile.read_plot(path)
-            frequency, density = in_band(plot["frequency"].real, plot["onoise_spectrum"].real, f"{label} in {phase}")
+            frequency, density, left_out = in_band(plot["frequency"].real, plot["onoise_spectrum"].real,
+                                                   f"{label} in {phase}")
             densities[label].append((frequency, density))
             variance = noise.integrate_density(frequency, density)
             lines.append(f"probe_{label}_{phase}_uvrms = {variance ** 0.5 * 1e6:.2f}")
+            lines.append(f"probe_{label}_{phase}_floor_uvrms = {left_out ** 0.5 * 1e6:.2f}")
 
     transfers = ratios.source_transfers()
     sources = [noise.Source(name, densities[name], transfers[name]) for name in densities]
