@@ -1,8 +1,20 @@
 * the clock generator's phase latch and the references need a start at fast, and the summing
 * and CMFB nodes float at dc, so they and the OTA outputs start near their working levels
 .nodeset v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd} v(xdut.xclk.ls)=0 v(xdut.xclk.lsb)={vdd}
-.nodeset v(xdut.vcmo)={vdd*2/3} v(xdut.vcmi)={vdd*5/33} v(xdut.xref.fo1)={vdd*2/3}
+.nodeset v(xdut.vcmo)={vdd*2/3} v(xdut.vcms)={vdd*2/3} v(xdut.vcmi)={vdd*5/33} v(xdut.xref.fo1)={vdd*2/3}
 + v(xdut.xref.fo2)={vdd*2/3} v(xdut.xref.fo3)={vdd*2/3} v(xdut.vbn)=0.73 v(xdut.vbp)={vdd-0.87}
-.ic v(xdut.sum1p)=0.5 v(xdut.sum1n)=0.5 v(xdut.sum2p)=0.5 v(xdut.sum2n)=0.5
-.ic v(xdut.xota1.cmfb)=0.72 v(xdut.xota2.cmfb)=0.72
 .ic v(xdut.v1p)={vdd*2/3} v(xdut.v1n)={vdd*2/3} v(outp)={vdd*2/3} v(outn)={vdd*2/3}
+
+* Integrator 1's summing nodes sit below vcmi by about 0.47 of the input common mode's distance
+* above vcmo, and integrator 2's at vcmi. A start elsewhere pumps vcmi, and through its
+* capacitor vcmo, whose 10 us recovery would then set every pre-roll.
+.ic v(xdut.sum1p)={vdd*5/33-0.47*(2.2-vdd*2/3)} v(xdut.sum1n)={vdd*5/33-0.47*(2.2-vdd*2/3)}
++ v(xdut.sum2p)={vdd*5/33} v(xdut.sum2n)={vdd*5/33}
+
+* The sinks run at vbn's current density, so each CMFB node starts at vbn through a bench-only
+* switch that opens 20 ns into the run. A fixed start 60 mV off at slow threw the outputs'
+* common mode 0.8 V up in 100 ns.
+vstart start 0 pwl(0 1 20n 1 21n 0)
+sstart1 xdut.xota1.cmfb xdut.vbn start 0 startswitch
+sstart2 xdut.xota2.cmfb xdut.vbn start 0 startswitch
+.model startswitch sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
