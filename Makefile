@@ -91,18 +91,20 @@ clean:
 # drawn first-integrator core: layout, extraction with merged capacitor units, picture
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 INT1_GDS := build/layout/fromb_int1_core.gds
+INT1_LEF := build/lef/fromb_int1_core.lef
 INT1_EXTRACTED := build/extracted/fromb_int1_core_merged.spice
 
 .PHONY: layout extract layout-png
 
 layout: $(INT1_GDS)
 
-# magic reports a Tcl error and still exits 0, so the recipe checks for a fresh GDS
+# magic reports a Tcl error and still exits 0, so the recipe checks for a fresh GDS and LEF
 $(INT1_GDS): layout/fromb_int1_core.tcl
-	@mkdir -p $(dir $@)
-	rm -f $@
+	@mkdir -p $(dir $@) $(dir $(INT1_LEF))
+	rm -f $@ $(INT1_LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+	@test -s $(INT1_LEF) || { echo "magic wrote no $(INT1_LEF)" >&2; exit 1; }
 
 extract: $(INT1_EXTRACTED)
 

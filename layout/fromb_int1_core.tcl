@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/fromb_int1_core.tcl
-# writes build/layout/fromb_int1_core.gds
+# writes build/layout/fromb_int1_core.gds and build/lef/fromb_int1_core.lef
 
-# unit placement, common-centroid about the centre unit
+# unit placement, common-centroid about the centre unit, and each row mirrored left to right with p and n exchanged
 # A B integrating p n, C D input p n, E F output feedback p n, . dummy (all terminals on vss)
 set plan {
     ...............
@@ -19,18 +19,24 @@ set plan {
 array set gate  {A outp B outn C ginp D ginn E gfbp F gfbn}
 array set plate {A sump B sumn C binp D binn E bfbp F bfbn}
 
-set col_pitch 5.48
+# a vss shield (metal1 and metal2) runs down every gap between columns
+set col_pitch 5.8
 set row_pitch 7.6
 set track_pitch 0.46
 
-# plate tracks (metal3) over the unit body, gate tracks (metal4) in the gap above the row
+# plate tracks (metal3) over the unit body
 set plate_tracks {vss sump binp bfbp vss bfbn binn sumn vss}
-set gate_tracks {outp ginp gfbp gfbn ginn outn}
 
-# spines (metal5), p nets left of the array and n nets mirrored to the right
+# gate tracks (metal4) in the gaps between rows: p gates rise to the gap above, n gates drop to the
+# gap below, so that each row seen turned half round has its p and n wiring exchanged
+array set gate_offset {outp 2.47 ginp 2.91 gfbp 3.35 gfbn -3.35 ginn -2.91 outn -2.47}
+set gap_vss 3.8
+
+# spines (metal5), p nets left of the array and n nets mirrored to the right, gate spines inside
 set spine_pitch 0.7
-set spine_order {vss sump binp bfbp outp ginp gfbp}
-array set mirror {vss vss sump sumn binp binn bfbp bfbn outp outn ginp ginn gfbp gfbn}
+set spine_order {vss outp ginp gfbp vss sump binp bfbp}
+array set mirror {sump sumn binp binn bfbp bfbn outp outn ginp ginn gfbp gfbn}
+foreach {p n} [array get mirror] { set mirror($n) $p }
 
 # switches below the array, from the centre outwards: name model w net_d gate net_s
 set switches {
@@ -105,9 +111,13 @@ proc place {device name x y args} {
     select clear
 }
 
-proc label_port {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
+# a port sits on a stub of its own track, clear of the vias, so that the label stays on the metal
+proc port_stub {name layer y x toward} {
+    set end [expr {$x + $toward * 0.8}]
+    hwire $layer $y $x $end
+    box values [um [expr {$x + $toward * 0.5}]] [um $y] [um [expr {$x + $toward * 0.5}]] [um $y]
     label $name c $layer
+    port make
 }
 
 load fromb_int1_core -force
@@ -127,18 +137,27 @@ proc plate_y {row net {index -1}} {
     return [expr {[unit_y $row] + ($index - 4) * $track_pitch}]
 }
 proc gate_y {row net} {
-    global gate_tracks track_pitch
-    return [expr {[unit_y $row] + 2.9 + [lsearch $gate_tracks $net] * $track_pitch}]
+    global gate_offset
+    return [expr {[unit_y $row] + $gate_offset($net)}]
 }
 
 set array_edge [expr {[unit_x [expr {$col_count - 1}]] + 2.59}]
 set ring_x [expr {$array_edge + 0.85}]
 set spine_x [dict create]
+set vss_spines {}
+set position 0
 foreach net $spine_order {
-    set x [expr {$ring_x + 1.2 + [lsearch $spine_order $net] * $spine_pitch}]
+    set x [expr {$ring_x + 1.2 + $position * $spine_pitch}]
+    incr position
+    if {$net eq "vss"} {
+        lappend vss_spines $x
+        continue
+    }
     dict set spine_x $net [expr {-$x}]
     dict set spine_x $mirror($net) $x
 }
+set vss_inner [lindex $vss_spines 0]
+set vss_outer [lindex $vss_spines end]
 proc spine_x {net} { global spine_x; return [dict get $spine_x $net] }
 proc beyond {x} { return [expr {$x + ($x < 0 ? -0.15 : 0.15)}] }
 
@@ -150,10 +169,11 @@ for {set row 0} {$row < $row_count} {incr row} {
         set group [string index $line $col]
         set x [unit_x $col]
         set y [unit_y $row]
-        place nmos u_${row}_$col $x $y w 4.5 l 4.5 nf 1 m 1 guard 0
         if {$group eq "."} {
-            # dummy: gate strap joined to both plates on metal2
+            place nmos u_${row}_$col $x $y w 4.5 l 4.5 nf 1 m 1 guard 0
+            # dummy: gate straps joined to both plates on metal2, top and bottom alike
             rect metal2 [expr {$x - 2.54}] [expr {$y + 2.0}] [expr {$x + 2.54}] [expr {$y + 2.615}]
+            rect metal2 [expr {$x - 2.54}] [expr {$y - 2.615}] [expr {$x + 2.54}] [expr {$y - 2.0}]
             foreach index {0 4 8} {
                 stack [expr {$x - 2.44}] [plate_y $row vss $index] 2 3
                 stack [expr {$x + 2.44}] [plate_y $row vss $index] 2 3
@@ -162,12 +182,30 @@ for {set row 0} {$row < $row_count} {incr row} {
         }
         set bottom $plate($group)
         set top $gate($group)
+
+        # plate metal2 only on the half of the unit where its own tracks run
+        set half [lindex {+45 -45} [expr {[lsearch $plate_tracks $bottom] > 4}]]
+        place nmos u_${row}_$col $x $y w 4.5 l 4.5 nf 1 m 1 guard 0 viasrc $half viadrn $half
         stack [expr {$x - 2.44}] [plate_y $row $bottom] 2 3
         stack [expr {$x + 2.44}] [plate_y $row $bottom] 2 3
+
+        # vss strip on metal2 under the other half's summing-node track, tied to the vss track beside it
+        set side [expr {$half eq "+45" ? 1 : -1}]
+        rect metal2 [expr {$x - 2.13}] [expr {$y + $side * 2.0}] [expr {$x + 2.13}] [expr {$y + $side * 1.13}]
+        foreach offset {-1.2 0 1.2} {
+            stack [expr {$x + $offset}] [expr {$y + $side * 4 * $track_pitch}] 2 3
+        }
+
         set gy [gate_y $row $top]
-        stack $x [expr {$y + 2.47}] 2 3
-        vwire metal3 $x [expr {$y + 2.325}] [expr {$gy + 0.145}]
-        stack $x $gy 3 4
+        set side [expr {$gate_offset($top) > 0 ? 1 : -1}]
+        set contact [expr {$y + $side * 2.47}]
+        if {abs($gy - $contact) < 0.001} {
+            stack $x $contact 2 4
+        } else {
+            stack $x $contact 2 3
+            vwire metal3 $x [expr {$contact - $side * 0.145}] [expr {$gy + $side * 0.145}]
+            stack $x $gy 3 4
+        }
         foreach net [list $bottom $top] extent {2.59 0.15} {
             set toward [expr {[spine_x $net] < 0 ? 1 : -1}]
             set far [expr {$x + $toward * $extent}]
@@ -183,7 +221,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 set spine_rows [dict create]
 dict for {key far} $reach {
     lassign [split $key ,] row net
-    if {[lsearch $gate_tracks $net] >= 0} {
+    if {[info exists gate_offset($net)]} {
         set y [gate_y $row $net]
         hwire metal4 $y [beyond [spine_x $net]] $far
         stack [spine_x $net] $y 4 5
@@ -197,13 +235,27 @@ dict for {key far} $reach {
 for {set row 0} {$row < $row_count} {incr row} {
     foreach index {0 4 8} {
         set y [plate_y $row vss $index]
-        hwire metal3 $y [beyond [spine_x vss]] [beyond [expr {-[spine_x vss]}]]
-        dict lappend spine_rows vss $y
+        hwire metal3 $y [beyond [expr {-$vss_outer}]] [beyond $vss_outer]
+        if {$index == 4} { dict lappend spine_rows vss $y }
         foreach side {-1 1} {
-            stack [expr {$side * [spine_x vss]}] $y 3 5
+            if {$index == 4} {
+                foreach x $vss_spines { stack [expr {$side * $x}] $y 3 5 }
+            }
             stack [expr {$side * $ring_x}] $y 1 3
         }
     }
+
+    # vss on metal4 over the plate tracks, out past the gate spines
+    set x [expr {$vss_outer + 0.2}]
+    rect metal4 [expr {-$x}] [expr {[unit_y $row] - 1.6}] $x [expr {[unit_y $row] + 1.6}]
+}
+
+# vss track in the middle of every gap, between the p gates of one row and the n gates of the next
+for {set row 0} {$row < $row_count - 1} {incr row} {
+    set y [expr {[unit_y $row] + $gap_vss}]
+    hwire metal4 $y [beyond [expr {-$vss_inner}]] [beyond $vss_inner]
+    foreach side {-1 1} { stack [expr {$side * $vss_inner}] $y 4 5 }
+    dict lappend spine_rows vss $y
 }
 
 # substrate ties: a ring round the array and a stripe in every gap
@@ -220,12 +272,26 @@ for {set row -1} {$row < $row_count} {incr row} {
     tie [expr {-$ring_x}] $y $ring_x $y
 }
 
+# column shields, strapped to the tie stripes
+for {set col 0} {$col < $col_count - 1} {incr col} {
+    set x [expr {[unit_x $col] + $col_pitch / 2.0}]
+    vwire metal1 $x [expr {$ring_bottom - 0.2}] [expr {$ring_top + 0.2}] 0.16
+    vwire metal2 $x [expr {$ring_bottom - 0.2}] [expr {$ring_top + 0.2}] 0.2
+    for {set row -1} {$row < $row_count} {incr row} {
+        stack $x [expr {[unit_y $row] + 3.8}] 1 2
+    }
+}
+
 # switches
 set upper_top [expr {$ring_bottom - 1.0}]
 proc upper_y {net} {
     global upper_bus track_pitch upper_top twin
     if {[info exists twin($net)]} { set net $twin($net) }
     return [expr {$upper_top - [lsearch $upper_bus $net] * $track_pitch}]
+}
+set upper_vss {}
+foreach net $upper_bus index [lsearch -all $upper_bus *] {
+    if {$net eq "vss"} { lappend upper_vss [expr {$upper_top - $index * $track_pitch}] }
 }
 set switch_y [expr {[upper_y vdd] - 4.4}]
 set lower_top [expr {$switch_y - 4.5}]
@@ -253,7 +319,7 @@ foreach side {p n} sign {-1 1} {
         place $model $name$side[string index $model 0] $x $switch_y w $width l 0.45 nf 1 m 1 guard 0 topc 0 botc 1
         set strip_top [expr {$switch_y + 0.095 + $width / 2.0 - 0.03}]
         set pad_bottom [expr {$switch_y + 0.095 - $width / 2.0 - 0.365}]
-        foreach net [list $drain $source] offset {-0.415 0.415} {
+        foreach net [list $drain $source] offset [list [expr {$sign * 0.415}] [expr {-$sign * 0.415}]] {
             if {[info exists side_net($side,$net)]} { set net $side_net($side,$net) }
             set y [upper_y $net]
             vwire metal2 [expr {$x + $offset}] [expr {$strip_top - 0.1}] [expr {$y + 0.145}]
@@ -265,16 +331,17 @@ foreach side {p n} sign {-1 1} {
         stack $x $y 2 3
         reach_to $gate_net $x
         if {$model eq "pmos"} {
-            # n-well tap above the device, strapped up to vdd
+            # n-well tap above the device, strapped up to vdd on the side towards the centre
+            set strap [expr {$x - $sign * 0.85}]
             rect nwell [expr {$x - 1.185}] [expr {$switch_y + 2.0}] [expr {$x + 1.185}] [expr {$switch_y + 4.4}]
             rect hvnsd [expr {$x - 0.5}] [expr {$switch_y + 3.2}] [expr {$x + 0.5}] [expr {$switch_y + 3.7}]
             rect hvnsc [expr {$x - 0.4}] [expr {$switch_y + 3.3}] [expr {$x + 0.4}] [expr {$switch_y + 3.6}]
-            rect metal1 [expr {$x - 0.45}] [expr {$switch_y + 3.25}] [expr {$x + 1.05}] [expr {$switch_y + 3.65}]
+            hwire metal1 [expr {$switch_y + 3.45}] [expr {$x + $sign * 0.45}] [expr {$strap - $sign * 0.2}] 0.4
             set y [upper_y vdd]
-            stack [expr {$x + 0.85}] [expr {$switch_y + 3.45}] 1 2
-            vwire metal2 [expr {$x + 0.85}] [expr {$switch_y + 3.3}] [expr {$y + 0.145}]
-            stack [expr {$x + 0.85}] $y 2 3
-            reach_to vdd [expr {$x + 0.85}]
+            stack $strap [expr {$switch_y + 3.45}] 1 2
+            vwire metal2 $strap [expr {$switch_y + 3.3}] [expr {$y + 0.145}]
+            stack $strap $y 2 3
+            reach_to vdd $strap
         }
     }
 }
@@ -285,7 +352,7 @@ tie [expr {-$switch_edge}] [expr {$switch_y - 3.5}] $switch_edge [expr {$switch_
 foreach side {-1 1} {
     set index 0
     foreach {name model width drain gate_net source} $switches {
-        set x [expr {$side * (2.5 + $index * $switch_pitch) + 0.7}]
+        set x [expr {$side * (2.5 + $index * $switch_pitch - 0.7)}]
         incr index
         if {$model eq "pmos"} continue
         stack $x [expr {$switch_y - 3.5}] 1 2
@@ -296,25 +363,32 @@ foreach side {-1 1} {
 }
 
 # spines down to the bus
-foreach net [concat $spine_order [lmap net $spine_order {set mirror($net)}]] {
-    if {$net eq "vss" || $net eq "outp" || $net eq "outn"} continue
-    set x [spine_x $net]
+dict for {net x} $spine_x {
+    if {$net eq "outp" || $net eq "outn"} continue
     set y [upper_y $net]
     dict lappend spine_rows $net $y
     stack $x $y 3 5
     reach_to $net $x
 }
-foreach side {-1 1} {
-    set x [expr {$side * [spine_x vss]}]
-    foreach y [list [upper_y vss] [expr {[upper_y vss] - 2 * $track_pitch}] [lower_y vss]] {
-        dict lappend spine_rows vss $y
-        stack $x $y 3 5
+foreach x $vss_spines {
+    foreach y [concat $upper_vss [list [lower_y vss]]] {
+        foreach side {-1 1} { stack [expr {$side * $x}] $y 3 5 }
     }
-    reach_to vss $x
 }
+foreach y [concat $upper_vss [list [lower_y vss]]] { dict lappend spine_rows vss $y }
+reach_to vss [expr {-$vss_outer}]
+reach_to vss $vss_outer
+
+# a p spine and its n twin span the same height, so that their loads match
 dict for {net ys} $spine_rows {
+    if {$net eq "vss"} {
+        set xs [concat $vss_spines [lmap x $vss_spines {expr {-$x}}]]
+    } else {
+        set xs [list [spine_x $net]]
+        set ys [concat $ys [dict get $spine_rows $mirror($net)]]
+    }
     set ys [lsort -real $ys]
-    foreach x [expr {$net eq "vss" ? [list [spine_x vss] [expr {-[spine_x vss]}]] : [spine_x $net]}] {
+    foreach x $xs {
         vwire metal5 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
     }
 }
@@ -326,23 +400,35 @@ foreach net [dict keys $span] {
     hwire metal3 $y [expr {$low - 0.15}] [expr {$high + 0.15}]
 }
 set bus_left [expr {-(2.5 + 12 * $switch_pitch) - 1.0}]
-foreach y [list [upper_y vss] [expr {[upper_y vss] - 2 * $track_pitch}]] {
-    hwire metal3 $y [beyond [spine_x vss]] [beyond [expr {-[spine_x vss]}]]
+foreach y $upper_vss {
+    hwire metal3 $y [beyond [expr {-$vss_outer}]] [beyond $vss_outer]
 }
 hwire metal3 [lower_y p1b] $bus_left [expr {-$bus_left}]
 
 # ports
 foreach net {inp inn fbp fbn vcmo vcmi sump sumn vdd} {
     lassign [dict get $span $net] low high
-    label_port $net metal3 [expr {$low < 0 ? $low : $high}] [upper_y $net]
+    if {$low < 0} {
+        port_stub $net metal3 [upper_y $net] [expr {$low - 0.15}] -1
+    } else {
+        port_stub $net metal3 [upper_y $net] [expr {$high + 0.15}] 1
+    }
 }
-foreach net {vss p1 p1b p1d p1db p2 p2b p2d p2db} {
-    label_port $net metal3 [expr {$net eq "p1b" ? $bus_left : [lindex [dict get $span $net] 0]}] [lower_y $net]
+foreach net {vss p1 p1d p1db p2 p2b p2d p2db} {
+    port_stub $net metal3 [lower_y $net] [expr {[lindex [dict get $span $net] 0] - 0.15}] -1
 }
-foreach net {outp outn} { label_port $net metal5 [spine_x $net] [lindex [lsort -real [dict get $spine_rows $net]] 0] }
+port_stub p1b metal3 [lower_y p1b] $bus_left -1
+foreach net {outp outn} {
+    set ys [lsort -real [dict get $spine_rows $net]]
+    set y [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    box values [um [spine_x $net]] [um $y] [um [spine_x $net]] [um $y]
+    label $net c metal5
+    port make
+}
 
 select top cell
-file mkdir build/layout
+file mkdir build/layout build/lef
 gds write build/layout/fromb_int1_core.gds
+lef write build/lef/fromb_int1_core.lef
 puts "fromb_int1_core: [box size] um"
 quit -noprompt
