@@ -47,16 +47,29 @@ xota vdd 0 sumn sump v1p v1n vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b fromb_ota
 .control
 save v(v1p) v(v1n) v(p1)
 tran 5n 20.9u
-meas tran s0p find v(v1p) when v(p1)=1.5 fall=1 td=8.375u
-meas tran s0n find v(v1n) when v(p1)=1.5 fall=1 td=8.375u
-meas tran s1p find v(v1p) when v(p1)=1.5 fall=1 td=11.375u
-meas tran s1n find v(v1n) when v(p1)=1.5 fall=1 td=11.375u
-meas tran s2p find v(v1p) when v(p1)=1.5 fall=1 td=14.375u
-meas tran s2n find v(v1n) when v(p1)=1.5 fall=1 td=14.375u
-meas tran s3p find v(v1p) when v(p1)=1.5 fall=1 td=17.375u
-meas tran s3n find v(v1n) when v(p1)=1.5 fall=1 td=17.375u
-meas tran s4p find v(v1p) when v(p1)=1.5 fall=1 td=20.375u
-meas tran s4n find v(v1n) when v(p1)=1.5 fall=1 td=20.375u
+* each sample is read from the held output 5 ns before p1 falls through half the supply,
+* ahead of the edge where the switches kick the output
+let half = @vdd[dc] / 2
+meas tran edge0 when v(p1)=$&half fall=1 td=8.375u
+let held0 = edge0 - 5n
+meas tran s0p find v(v1p) at=$&held0
+meas tran s0n find v(v1n) at=$&held0
+meas tran edge1 when v(p1)=$&half fall=1 td=11.375u
+let held1 = edge1 - 5n
+meas tran s1p find v(v1p) at=$&held1
+meas tran s1n find v(v1n) at=$&held1
+meas tran edge2 when v(p1)=$&half fall=1 td=14.375u
+let held2 = edge2 - 5n
+meas tran s2p find v(v1p) at=$&held2
+meas tran s2n find v(v1n) at=$&held2
+meas tran edge3 when v(p1)=$&half fall=1 td=17.375u
+let held3 = edge3 - 5n
+meas tran s3p find v(v1p) at=$&held3
+meas tran s3n find v(v1n) at=$&held3
+meas tran edge4 when v(p1)=$&half fall=1 td=20.375u
+let held4 = edge4 - 5n
+meas tran s4p find v(v1p) at=$&held4
+meas tran s4n find v(v1n) at=$&held4
 
 * each leg is six periods at 0.1 V differential, and the up and down legs cancel the drift
 let s0 = s0p - s0n
