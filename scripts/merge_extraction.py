@@ -2,8 +2,9 @@
 
 Units that share gate, joined source and drain, bulk and size become one device with ng = n
 and w = n times the unit width, so that a drawn array costs a filter run one PSP instance per
-capacitor. Their diffusion areas and perimeters are summed, because Magic hands a net's whole
-diffusion to one of its units.
+capacitor. Their diffusion areas and perimeters are summed as Magic gave them: Magic measures
+one of a unit's two joined source and drain strips and hands the node's first-metal area and
+perimeter to the other terminal of one unit on that node (Design notes, Drawn core).
 """
 
 import argparse
