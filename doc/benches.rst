@@ -136,8 +136,11 @@ units merged into one kit device (``make extract``).
    * - ``transfer``
      - the drawn core of integrator 1 between its neighbours on transistors
        (``signoff/fromb_int1_core.toml``), four legs of six periods at
-       +-0.1 V on the input and then on the feedback branch
-     - ``ratio_error_pct``, the worst branch against 7/39
+       +-0.1 V on the input and then on the feedback branch, each sample read
+       5 ns before p1 falls through half the supply
+     - ``ratio_error_pct``, the worst branch against 7/39; from the simulated
+       netlist, each summing node's wiring capacitance to every gate-side net
+       and to the other node, and the worst of them, ``sum_coupling_ff``
      - 8.4 us, 12 us
 
 The frozen-phase decks tie each OTA's loops at DC only, through 1 GH inductors:

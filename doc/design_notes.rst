@@ -113,6 +113,104 @@ A unit exchange that LVS cannot see
    counts and is electrically identical, so no check catches it. The planted
    layout fault draws one input unit as an integrating unit instead.
 
+Couplings into the summing nodes over budget
+   The first drawn core coupled the gate side into the summing nodes and their
+   plates well beyond the 2 fF a branch of the plan, and loaded the two outputs
+   of OTA 1 unequally. The bfbp spine ran 0.4 um beside the outp spine for
+   58 um, the sump and sumn tracks on metal3 crossed the poly of every unit on
+   their way, neighbouring units of the two halves faced each other across
+   0.3 um with their plate strips, and the gate tracks lay in one order in
+   every gap, so that outp ran beside its own row's gate contacts and outn
+   over the next row's. The core is now drawn as follows:
+
+   - a vss shield of metal1 and metal2 runs down every gap between columns
+     (column pitch 5.8 um instead of 5.48 um), strapped to the tie stripes;
+   - a vss strip on metal2 runs under the other half's summing-node track
+     across every unit, and vss on metal4 covers the plate tracks out past the
+     gate spines;
+   - each unit carries its plate metal2 only on the half where its own tracks
+     run (``viasrc`` and ``viadrn`` of +45 or -45), so that a summing-node track
+     never crosses the other half's plates;
+   - p gates rise to the gap above their row and n gates drop to the gap below,
+     with a vss track in the middle of every gap, so that each row turned half
+     round has its p and n wiring exchanged, as its units are;
+   - the gate spines lie next to the array, then a vss spine, then the plate
+     spines, every p spine spans the height of its n twin, and the switch row
+     is mirrored as well.
+
+   The figures below, in fF, are sums of the merged extraction's capacitors
+   (``make extract``) at commit 311e1a4 and at commit 60c9083. The summing-node
+   figures of the latter are those that the transfer bench printed in
+   ``signoff run signoff/fromb_int1_core.toml`` at that commit. A load is the
+   net's whole wiring capacitance.
+
+   ==========================  =============  =============
+   coupling or load            311e1a4        60c9083
+   ==========================  =============  =============
+   bfbp to outp                8.47           0.70
+   sump to outn, sumn to outp  3.78, 3.21     0.66, 0.66
+   sump to sumn                39.77          0.89
+   sump to ginp, gfbp          0.52, 0.58     0.36, 0.36
+   sump to ginn, gfbn          0.30, 0.38     0.04, 0.12
+   binp to outp, outn          0.88, 0.82     0.53, 0.49
+   sump to outp                26.98          21.04
+   load of outp, outn          285.0, 296.9   366.1, 366.1
+   load of ginp, ginn          122.4, 123.3   143.5, 143.4
+   load of gfbp, gfbn          103.7, 104.0   147.4, 147.4
+   ==========================  =============  =============
+
+   Every p and n pair now carries equal load within 1% (fbp and fbn, 2.9 fF
+   each, differ most, by 0.9%). sump to outp is the integrating units' own
+   gate-to-plate fringe, 0.54 fF a unit against 0.55 fF a unit of binp to ginp,
+   so it scales with its capacitor and leaves the ratio alone. The transfer
+   bench prints it and leaves it out of its worst coupling (``sum_coupling_ff``,
+   0.89 fF). The redrawn core costs OTA 1 some 75 fF on each output. With the
+   metal2 strips left out the output load read 341 fF and sump to outn 1.97 fF,
+   with the metal4 left out 331 fF and 2.61 fF. A metal2 sheet under all the
+   plate tracks, tried first, loaded each output with 412 fF and was dropped.
+   In the same sign-off run the transfer row read 0.05, 0.16, 0.22 and 0.18%
+   at typ, slow, slow_hot and fast. With this core the whole filter's step
+   response at typ read 100.19 kHz and 0.002 dB (``signoff sim
+   signoff/fromb.toml f3db --corner typ`` at commit 60c9083, 3.3 CPU-minutes).
+
+Spines of unequal height
+   With p gates on the gap above their row and n gates on the gap below, each p
+   gate spine reached 4.9 to 6.7 um higher than its n twin (each n plate spine
+   0.9 to 2.8 um higher than its p twin), and ginp and gfbp
+   carried 1.3% more load than ginn and gfbn. Each pair of spines now spans the
+   union of both heights. The switch row still had every device drawn the same
+   way round on both sides, which left fbp and fbn 2.8% apart, so its wiring is
+   now mirrored too.
+
+Plate metal drawn in the middle of the unit
+   The first half-unit plate metal came out centred and left the sump units'
+   strips unconnected (LVS: 62 devices against 24). Tcl's ``expr`` returned the
+   string "+45" as the number 45, which drops the generator's anchor sign, so
+   the sign is now taken from a list instead.
+
+Shield rule errors
+   The metal4 over the plate tracks stopped 0.04 um from the via pads of the
+   outer vss plate tracks at the vss spines (M4.b), and the via1 at each end of a
+   column shield had no end cap (M2.c1). Only the middle vss track of each row
+   now drops to the spines, and the column shields run 0.2 um past the outer
+   tie stripes.
+
+Junction area of the summing nodes
+   Magic reports 163.75 um2 of n+ on each summing node of the first drawn core
+   (156.3 um2 on the present one), against 120.7 um2 drawn: 39 units of
+   3.06 um2 and four switch strips of 0.34 um2. The drawing is not at fault.
+   Magic extracts a unit whose source and drain are joined as one device with a
+   single source and drain terminal spanning both strips, measured as one strip
+   (1.53 um2, 9.68 um), and writes its other terminal with no area. ext2spice
+   fills that empty terminal, once on each node, with the node's area and
+   perimeter on metal1 (103.06 um2 and 736.24 um on each summing node, the
+   first metal of its 39 units and three switches). A single unit shows it:
+   9 um2 more metal1 on its plate raised that terminal's area by exactly 9 um2.
+   The merged extraction keeps Magic's figures, so each summing node carries
+   some 36 um2 and 360 um of junction that is not drawn, about 40 fF at zero
+   bias by the kit's junction coefficients. That lowers the feedback factor a
+   little and leaves the charge-transfer ratio alone.
+
 Filter benches
 --------------
 
