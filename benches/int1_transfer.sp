@@ -8,6 +8,7 @@ fromb_int1_core transfer: charge-transfer ratio of the input and output-feedback
 .include build/netlist/fromb_bias.spice
 .include build/netlist/fromb_ref.spice
 .include build/netlist/fromb_clkgen.spice
+.include build/netlist/fromb_vcmbuf.spice
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -34,13 +35,14 @@ xfbwirep fbp 0 cparasitic c=100f
 xfbwiren fbn 0 cparasitic c=100f
 
 xref vdd 0 vcmo vcmi tapg taps fromb_ref
+xbuf vdd 0 vcmo vcms vbn fromb_vcmbuf
 xbias vdd 0 vbp vbpc vbnc vbn fromb_bias
 xclk vdd vdd_dig 0 clk p1 p1b p1d p1db p2 p2b p2d p2db fromb_clkgen
-xdut vdd 0 inp inn fbp fbn sump sumn v1p v1n vcmo vcmi p1 p1b p1d p1db p2 p2b p2d p2db fromb_int1_core
-xota vdd 0 sumn sump v1p v1n vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b fromb_ota
+xdut vdd 0 inp inn fbp fbn sump sumn v1p v1n vcms vcmi p1 p1b p1d p1db p2 p2b p2d p2db fromb_int1_core
+xota vdd 0 sumn sump v1p v1n vbp vbpc vbnc vbn vcms p1 p1b p2 p2b fromb_ota
 
 .nodeset v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
-.nodeset v(vcmo)={vdd*2/3} v(vcmi)={vdd*5/33} v(xref.fo1)={vdd*2/3}
+.nodeset v(vcmo)={vdd*2/3} v(vcms)={vdd*2/3} v(vcmi)={vdd*5/33} v(xref.fo1)={vdd*2/3}
 + v(xref.fo2)={vdd*2/3} v(xref.fo3)={vdd*2/3} v(vbn)=0.73 v(vbp)={vdd-0.87}
 .ic v(sump)=0.5 v(sumn)=0.5 v(xota.cmfb)=0.72 v(v1p)={vdd*2/3} v(v1n)={vdd*2/3}
 

@@ -39,7 +39,12 @@ xcore2 vdd 0 out out out out sum2p sum2n out out vcms vcmi p1 p1b p1d p1db p2 p2
 .csparam vhalf={vdd/2}
 
 .control
-save v(vcms) v(vcmo) v(p2) v(in)
+save v(vcms) v(vcmo) v(p2) v(p1) v(in) v(vbn)
+op
+let tail_ua = @n.xdut.xm1.nsg13_hv_nmos[ids] * 1e6
+let reference_ua = @n.xbias.xm3.nsg13_hv_nmos[ids] * 1e6
+let vbn_v = v(vbn)
+print tail_ua reference_ua vbn_v
 ac dec 50 10k 1g
 let closed = v(vcms) / v(in)
 let loop = closed / (1 - closed)

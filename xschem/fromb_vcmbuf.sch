@@ -12,8 +12,8 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vbn}
 T {nMOS-input follower of vcmo, single stage} -120 120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1
 l=3u
-w=20u
-ng=2
+w=120u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l2 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail: two thirds of the vbn diode, 22 to 30 uA} -40 315 0 0 0.2 0.2 {}
+T {tail: four times the vbn diode} -40 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 260 0 0 {name=M2
 l=1u
 w=80u
