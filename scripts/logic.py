@@ -23,9 +23,9 @@ MODEL = ROOT / "model/fromb_model.sv"
 TIME_LIMIT = 600
 SEED = 1
 
-BENCH_COUNTS = ("failures", "failures_ready", "failures_banks", "failures_overlap", "failures_break_before_make",
-                "failures_tone", "bench_errors", "unknowns", "writes", "loads", "resets", "clock_stops", "checks",
-                "tone_checks")
+BENCH_COUNTS = ("failures", "failures_ready", "failures_ready_drop", "failures_ready_early", "failures_banks",
+                "failures_overlap", "failures_break_before_make", "failures_mixed_code", "failures_tone",
+                "bench_errors", "unknowns", "writes", "loads", "resets", "clock_stops", "checks", "tone_checks")
 BENCH_VALUES = ("tone_gain_db_code0", "tone_gain_db_code1", "tone_gain_db_code2", "tone_gain_db_code3",
                 "tone_error_db_max")
 RESET_COUNTS = ("unknowns", "unknown_state", "samples", "reset_windows")

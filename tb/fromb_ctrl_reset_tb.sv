@@ -60,8 +60,9 @@ module fromb_ctrl_reset_tb;
     // Registers are counted too, because an unreset register behind an if can leave every output known
     // in RTL simulation.
     function automatic int unknown_registers();
-        return unknown_bits({dut.reset_meta, dut.reset_sync, dut.held_sel, dut.write_toggle, dut.toggle_meta,
-                             dut.toggle_sync, dut.toggle_seen, dut.code, dut.count});
+        return unknown_bits({dut.reset_meta, dut.reset_sync, dut.held_sel, dut.pending, dut.flag_meta,
+                             dut.flag_sync, dut.sel_meta, dut.sel_sync, dut.sel_last, dut.taken, dut.code,
+                             dut.count, dut.settled});
     endfunction
 
     // unknown output bits, counted every 50 ns off the clk edges

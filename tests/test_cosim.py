@@ -5,15 +5,15 @@ import subprocess
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/fromb_ctrl_cosim.cir"
 
-# reset, then code 01 written at 5 us: loaded on the edge at 6.5 us, park 0 opens at 7 us, join 0
-# closes at 7.5 us, ready rises 256 periods after the load
+# reset, then code 01 written at 5 us: the flag is first sampled on the edge at 5.5 us, loaded on the
+# sixth edge at 8 us, park 0 opens at 8.5 us, join 0 closes at 9 us, ready rises 256 periods after the load
 EXPECTED = {
     "4u": ("00", "11", "0"),
-    "6.75u": ("00", "11", "0"),
-    "7.25u": ("00", "10", "0"),
-    "7.75u": ("01", "10", "0"),
-    "134.25u": ("01", "10", "0"),
-    "134.75u": ("01", "10", "1"),
+    "8.25u": ("00", "11", "0"),
+    "8.75u": ("00", "10", "0"),
+    "9.25u": ("01", "10", "0"),
+    "135.75u": ("01", "10", "0"),
+    "136.25u": ("01", "10", "1"),
 }
 
 
