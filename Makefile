@@ -45,7 +45,7 @@ cv: deps build/netlist/fromb_capunit.spice
 	$(PYTHON) scripts/cv.py --corner $(CORNER)
 
 # fromb_ctrl: testbench around the model and reset test, then the stock flow
-LOGIC_MODEL ?= tests/cases/fromb_model_standin.sv
+LOGIC_MODEL ?= model/fromb_model.sv
 
 logic: deps
 	$(PYTHON) scripts/logic.py --model $(LOGIC_MODEL)

@@ -13,7 +13,7 @@ def run(arguments, tmp_path, path):
 
 
 def test_missing_simulator_fails(tmp_path):
-    done = run(["--model", "tests/cases/fromb_model_standin.sv"], tmp_path, str(tmp_path))
+    done = run(["--model", "model/fromb_model.sv"], tmp_path, str(tmp_path))
     assert done.returncode != 0
     assert "verilator is not on the PATH" in done.stderr
     assert "failures" not in done.stdout and "unknowns" not in done.stdout

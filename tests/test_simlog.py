@@ -14,7 +14,7 @@ bench finished
 """
 
 ICARUS_LOG = """\
-ERROR: tests/cases/fromb_model_standin.sv:26: fromb_model: bank joined and parked at once
+ERROR: model/fromb_model.sv:157: fromb_model: bank 0 joined and parked at once, integrators shorted to the ladder
        Time: 306000000  Scope: fromb_ctrl_tb.model
 unknowns = 3
 reset test finished
