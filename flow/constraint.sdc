@@ -33,7 +33,9 @@ set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The toggle is synchronised by two flip-flops, and the holding register is read at least two clk
-# periods after it was written, so the crossing gets a bounded delay and no hold check.
+# From fc_load, the pending flag's asynchronous set is synchronised by two flip-flops and the
+# holding register is sampled by three, and a load waits for the synchronised flag and two equal
+# samples, so the crossing gets a bounded delay and no hold check. The same bound covers ready,
+# which falls through the flag as fc_load rises.
 set_max_delay 10.0 -ignore_clock_latency -from [get_clocks fc_load] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks fc_load] -to [get_clocks clk]
