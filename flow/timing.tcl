@@ -1,4 +1,8 @@
 # one library corner a session, on the routed database with extracted parasitics
+
+# Time paths through the asynchronous set and clear arcs too: ready falls from fc_load through the
+# pending flag's asynchronous set, a path that is not timed otherwise.
+set sta_preset_clear_arcs_enabled 1
 read_db $::env(FROMB_DB)
 read_liberty $::env(FROMB_LIB)
 
