@@ -118,10 +118,13 @@ units merged into one kit device (``make extract``).
      -
    * - ``codeswitch``
      - the whole filter with ``fromb_ctrl`` in d_cosim (Verilator through
-       vlnggen), code 11 written at 3 us, a 1.0 Vpp differential 25 kHz input,
-       one coherent tone period from 75 us, at typ only and at reltol 2e-3
-     - ``gain_25k_db``, ``park_to_join_ns``, ``join_us``, ``thd_code11_dbc``
-     - 70 us after the join, 40 us
+       vlnggen), code 11 written at 3 us with every stimulus edge 3 ns after a
+       clk edge, a 1.0 Vpp differential 25 kHz input, one coherent tone period
+       from 75 us, at typ only and at reltol 2e-3; park-to-join read on the
+       level-shifted lines, ``ready`` held low to the end
+     - ``gain_25k_db``, ``park_to_join_ns``, ``join_us``, ``ready_max_v``,
+       ``thd_code11_dbc``
+     - 69 us after the join, 40 us
    * - ``logic``
      - the testbench of ``fromb_ctrl`` around the filter model in Verilator and
        the reset test in Icarus, once (*Cutoff control*)

@@ -179,11 +179,12 @@ corner, because a transistor record grows as 1/fc, and code 11 once on transisto
 at typ, with ``fromb_ctrl`` switching the banks during the run (the 25 kHz gain of
 the ``codeswitch`` bench, against -3 dB within 0.5 dB).
 
-A write is taken on the third clk edge after ``fc_load`` rises. A joining bank first
-opens its park switches, and its join switches close one clk period later. A leaving
-bank first opens its join switches, and its park switches close one clk period later.
-``ready`` falls as ``fc_load`` rises and rises 256 clk periods (128 us) after the
-write is taken. *Cutoff control* gives the timing in full.
+A write is loaded on the sixth clk edge after ``fc_load`` rises, and writes closer
+together, or made while clk is stopped, leave the last code in force. A joining bank
+first opens its park switches, and its join switches close one clk period later. A
+leaving bank first opens its join switches, and its park switches close one clk
+period later. ``ready`` falls as ``fc_load`` rises and rises 256 clk periods (128 us)
+after the load. *Cutoff control* gives the timing in full.
 
 Power-up
 --------
@@ -194,8 +195,8 @@ clk is low, and the CMFB loops bring both OTAs to their output common mode. The
 ``powerup`` bench times the output until its common mode stays within 10 mV and its
 differential output within 2 mV of their final values, and ``ref`` times vcmo and
 vcmi to 1 mV, both with the parked banks on the taps. After reset ``fromb_ctrl``
-holds code 00 (banks parked) and raises ``ready`` on the 258th clk edge after
-``rst_n`` rises, 129 us, beyond both.
+holds code 00 (banks parked) and raises ``ready`` on the 264th clk edge after
+``rst_n`` rises, 132 us, beyond both.
 
 Results
 -------

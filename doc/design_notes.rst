@@ -238,8 +238,33 @@ Code-switch run twice as slow as the filter
 Stale ready after a write
    ``ready`` fell only when the synchronised write reached the code register,
    three clk periods after ``fc_load``, and not at all while clk was stopped.
-   It is now masked by the write toggle against the toggle's last clk-domain
-   stage.
+   It was then masked by the write toggle against the toggle's last clk-domain
+   stage, and now falls through the pending flag that replaced the toggle (Close
+   writes lost by the write toggle).
+
+Close writes lost by the write toggle
+   ``fromb_ctrl`` flipped a toggle on each rising edge of ``fc_load`` and loaded
+   on the toggle's synchronised edge, so two writes inside one clk period, or
+   while clk was stopped, returned the toggle to its old parity: both were lost,
+   ``ready`` rose again with the old code, and a write on the loading edge could
+   change the holding register as the code register took it. The extended logic
+   bench against that design counted 8228 failures: 15 writes after which
+   ``ready`` was still high 1 ns later, 8 tone readings with the old code still
+   in force, and the rest the changed timing. A write now sets a pending flag,
+   set asynchronously and cleared only on a clk edge with ``fc_load`` low, so the
+   set wins; ``ready`` falls through the flag; the clk domain clears the flag
+   once synchronised and loads, after the synchronised flag is low again, from
+   two equal samples of the holding register. Reset sets the flag too, so the
+   cleared code is loaded like a write (*Cutoff control*, Writes).
+
+Untimed fall of ready
+   With the pending flag, ``ready`` falls from ``fc_load`` through the flag's
+   asynchronous set, and the stock timing follows no arc from a set or clear pin,
+   so the first flow run of the new block (commit b9575ba) timed no path from
+   ``fc_load`` to ``ready`` at all and read 9.344 ns of setup slack. The timing
+   script now enables those arcs: the path takes 0.70 ns at slow, and the worst
+   setup slack is 3.788 ns, on the bound from ``rst_n`` through the clear arcs to
+   ``ready``.
 
 Simulator stops at the clock pin
    With the banks and level shifters in the netlist, two of the 100 offset samples
