@@ -103,8 +103,9 @@ Registers
      - settling count, held at zero from the edge that sees a write until its
        load
 
-Every ``clk`` register but ``pending`` is cleared asynchronously through
-``reset_sync``, and ``held_sel`` by ``rst_n``, so the outputs take their reset
+``rst_n`` clears the reset synchroniser and ``held_sel`` asynchronously, and
+every other ``clk`` register but ``pending`` is cleared through ``reset_sync``,
+so the outputs take their reset
 values (``bank_join`` 00, ``bank_park`` 11, ``ready`` 0, code 00) as soon as
 ``rst_n`` falls, with or without a running clock. Reset sets ``pending``, so that
 the block then loads the cleared holding register like a write.
