@@ -11,6 +11,11 @@ vinn inn0 0 pwl(0 2.2 {tstep} 2.2 {tstep+1n} 2.15)
 
 .control
 set filetype=binary
+* CMFB nodes start at vbn
+op
+let start_vbn = v(xdut.vbn)
+alterparam cmfb_start = $&start_vbn
+reset
 save v(outp) v(outn) v(xdut.p1)
 tran 10n 42u
 write f3db.raw v(outp) v(outn) v(xdut.p1)

@@ -9,6 +9,11 @@ vinn inn0 0 2.2
 
 .control
 set filetype=binary
+* CMFB nodes start at vbn
+op
+let start_vbn = v(xdut.vbn)
+alterparam cmfb_start = $&start_vbn
+reset
 save v(outp) v(outn) v(xdut.p1)
 tran 10n 12.1u
 write offset.raw v(outp) v(outn) v(xdut.p1)

@@ -8,6 +8,11 @@ vinn inn0 0 sin(2.2 -0.25 25k)
 .include benches/start.spice
 
 .control
+* CMFB nodes start at vbn
+op
+let start_vbn = v(xdut.vbn)
+alterparam cmfb_start = $&start_vbn
+reset
 save i(vdd) i(vdig)
 tran 10n 30u
 meas tran idd avg i(vdd) from=10u to=30u

@@ -10,7 +10,7 @@ vinn inn0 0 pwl(0 0 1u 2.2)
 .control
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(xdut.xota1.cmfb) v(xdut.xota2.cmfb)
-tran 10n 50.5u uic
+tran 10n 81.5u uic
 write powerup.raw v(outp) v(outn) v(xdut.p1) v(xdut.vcmo)
 meas tran cmfb1_at_2us find v(xdut.xota1.cmfb) at=2u
 meas tran cmfb2_at_2us find v(xdut.xota2.cmfb) at=2u

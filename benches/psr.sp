@@ -12,13 +12,18 @@ vinn inn0 0 2.2
 .include benches/start.spice
 
 .control
+* CMFB nodes start at vbn
+op
+let start_vbn = v(xdut.vbn)
+alterparam cmfb_start = $&start_vbn
+reset
 option abstol=1e-11
 if supply > 3.5
   option reltol=3e-4
 end
 set filetype=binary
-save v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(vdd)
+save v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
 tran 10n 59.5u
-write psr.raw v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(vdd)
+write psr.raw v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
 .endc
 .end

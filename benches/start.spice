@@ -11,10 +11,8 @@
 .ic v(xdut.sum1p)={vdd*5/33-0.47*(2.2-vdd*2/3)} v(xdut.sum1n)={vdd*5/33-0.47*(2.2-vdd*2/3)}
 + v(xdut.sum2p)={vdd*5/33} v(xdut.sum2n)={vdd*5/33}
 
-* The sinks run at vbn's current density, so each CMFB node starts at vbn through a bench-only
-* switch that opens 20 ns into the run. A fixed start 60 mV off at slow threw the outputs'
-* common mode 0.8 V up in 100 ns.
-vstart start 0 pwl(0 1 20n 1 21n 0)
-sstart1 xdut.xota1.cmfb xdut.vbn start 0 startswitch
-sstart2 xdut.xota2.cmfb xdut.vbn start 0 startswitch
-.model startswitch sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
+* The sinks run at vbn's current density, so each CMFB node starts at vbn: every deck solves the
+* operating point, sets cmfb_start to vbn's value and resets before its transient. A fixed start
+* 66 mV off at slow threw the outputs' common mode 0.8 V up in 100 ns.
+.param cmfb_start=0.73
+.ic v(xdut.xota1.cmfb)={cmfb_start} v(xdut.xota2.cmfb)={cmfb_start}

@@ -11,9 +11,14 @@ vinn inn0 0 sin(2.2 {-amp/4} 25k)
 
 .control
 set filetype=binary
-save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(vdd)
+* CMFB nodes start at vbn
+op
+let start_vbn = v(xdut.vbn)
+alterparam cmfb_start = $&start_vbn
+reset
+save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
 tran 10n 71u
-write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(vdd)
+write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
 meas tran v1p_max max v(xdut.v1p) from=30u to=70u
 meas tran v1p_min min v(xdut.v1p) from=30u to=70u
 meas tran outp_max max v(outp) from=30u to=70u

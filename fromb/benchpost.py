@@ -34,10 +34,12 @@ THD_START = 30e-6
 PSR_START = 25e-6
 # power-up record of benches/powerup.sp, and the time after the ramp to which its outputs must be
 # shown to stay settled, the limit of the power-up row
-POWERUP_STOP = 50e-6
+POWERUP_STOP = 81e-6
 POWERUP_HORIZON = 100e-6
-# the vcmo node, the reference of both OTAs' common-mode feedback
+# the filtered vcmo node, and vcms, its buffered copy that both cores and both OTAs' common-mode
+# feedback switch against
 REFERENCE_LINE = "v(xdut.vcmo)"
+BUFFERED_LINE = "v(xdut.vcms)"
 
 
 def read_output(path):
@@ -78,14 +80,17 @@ def f3db(folder, step_time=STEP_TIME, settle=STEP_SETTLE, step_height=STEP_HEIGH
 
 
 def common_mode(plot, instants):
-    """Output common mode at the sampling instants against two thirds of vdd and against the vcmo node."""
+    """Output common mode at the sampling instants against two thirds of vdd and against the vcmo node,
+    and vcms against vcmo."""
     common = 0.5 * (spectrum.sample_at(plot["time"], plot["v(outp)"], instants)
                     + spectrum.sample_at(plot["time"], plot["v(outn)"], instants))
     supply = spectrum.sample_at(plot["time"], plot["v(vdd)"], instants)
     reference = spectrum.sample_at(plot["time"], plot[REFERENCE_LINE], instants)
+    buffered = spectrum.sample_at(plot["time"], plot[BUFFERED_LINE], instants)
     return {"cm_dc_mv": abs(common.mean() - 2 / 3 * supply.mean()) * 1e3,
             "cm_track_mv": np.abs(common - reference).max() * 1e3,
-            "cm_drift_mv": np.ptp(common - reference) * 1e3}
+            "cm_drift_mv": np.ptp(common - reference) * 1e3,
+            "vcms_error_mv": np.abs(buffered - reference).max() * 1e3}
 
 
 def thd(folder, start=THD_START, periods=1, tone=25e3):

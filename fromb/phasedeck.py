@@ -220,6 +220,10 @@ xloadp outp lgp phs phsb phr phrb lcm lbot vdd 0 dsside
 xloadn outn lgn phs phsb phr phrb lcm lbot vdd 0 dsside"""
 
 
+# the control lines before a running transient that start each CMFB node at vbn (benches/start.spice)
+START_CONTROL = ["op", "let start_vbn = v(xdut.vbn)", "alterparam cmfb_start = $&start_vbn", "reset"]
+
+
 def running_start(root):
     """The start that every transient bench of the running filter uses."""
     with open(os.path.join(root, "benches", "start.spice")) as handle:
@@ -233,7 +237,7 @@ def transient_state(root, header, netlist, folder, title, settle=10e-6, code="00
     nodes = node_list(internal)
     t_p1 = settle + PHASE_END["p1"]
     t_p2 = settle + PHASE_END["p2"]
-    control = ["save " + " ".join(f"v({n})" for n in nodes), f"tran 10n {t_p2 + 2e-9:.9g}"]
+    control = [*START_CONTROL, "save " + " ".join(f"v({n})" for n in nodes), f"tran 10n {t_p2 + 2e-9:.9g}"]
     for node in nodes:
         control.append(f"meas tran {key(node)}__p1 find v({node}) at={t_p1:.9g}")
         control.append(f"meas tran {key(node)}__p2 find v({node}) at={t_p2:.9g}")

@@ -13,16 +13,18 @@ SAMPLE_INSTANT = 255e-9 - benchpost.HOLD_LEAD
 GRID = np.array([1, 4, 6, 99, 101, 249, 251, 253, 257, 258, 262, 498]) * 1e-9
 P1 = np.array([0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0]) * 3.3
 SUPPLY = 3.3
-NAMES = ["time", "v(outp)", "v(outn)", "v(xdut.p1)", "v(vdd)", "v(xdut.vcmo)"]
+NAMES = ["time", "v(outp)", "v(outn)", "v(xdut.p1)", "v(vdd)", "v(xdut.vcmo)", "v(xdut.vcms)"]
 
 
-def held_output(path, time_end, differential, common=SUPPLY * 2 / 3, moved=0.2, kick=0.0, reference=None):
+def held_output(path, time_end, differential, common=SUPPLY * 2 / 3, moved=0.2, kick=0.0, reference=None,
+                buffer_error=0.0):
     """A transient whose differential output holds differential(t_sample) only through the end of p1.
 
     Early in p1 the output still settles (it reads minus the held value), from 2 ns before p1 falls
     through its middle the converter's switch kicks it by kick, and in p2 it moves by moved, so that
     a reading taken at the edge or in the wrong phase gives another figure. common and reference
-    (the vcmo node, common by default) may be functions of time.
+    (the vcmo node, common by default) may be functions of time, and vcms is the reference plus
+    buffer_error.
     """
     starts = np.arange(0.0, time_end, PERIOD)
     time = (starts[:, None] + GRID[None, :]).ravel()
@@ -34,7 +36,8 @@ def held_output(path, time_end, differential, common=SUPPLY * 2 / 3, moved=0.2, 
     level = np.broadcast_to(common(time) if callable(common) else common, time.shape)
     vcmo = level if reference is None else np.broadcast_to(reference(time) if callable(reference) else reference,
                                                            time.shape)
-    table = np.column_stack((time, level + value / 2, level - value / 2, line, np.full_like(time, SUPPLY), vcmo))
+    table = np.column_stack((time, level + value / 2, level - value / 2, line, np.full_like(time, SUPPLY), vcmo,
+                             vcmo + buffer_error))
     path.write_bytes(binary_plot("Transient Analysis", table, NAMES))
 
 
@@ -122,11 +125,13 @@ def test_output_common_mode_against_the_supply_and_the_reference(tmp_path):
     assert figures["cm_drift_mv"] == pytest.approx(8.0, abs=0.01)
 
     # below the reference and the supply in the other order
+    assert figures["vcms_error_mv"] == pytest.approx(0.0, abs=1e-9)
     held_output(tmp_path / "thd.raw", 81e-6, sine, common=SUPPLY * 2 / 3 - 0.007,
-                reference=lambda t: SUPPLY * 2 / 3 + 0.002)
+                reference=lambda t: SUPPLY * 2 / 3 + 0.002, buffer_error=-0.003)
     figures = benchpost.thd(str(tmp_path))
     assert figures["cm_dc_mv"] == pytest.approx(7.0, abs=1e-6)
     assert figures["cm_track_mv"] == pytest.approx(9.0, abs=1e-6)
+    assert figures["vcms_error_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_psr_scales_with_the_output_ripple(tmp_path):
