@@ -1,6 +1,6 @@
 fromb f3db: 100 mV differential step, output read from the held sample before p1 falls
 
-.param tstep=15u
+.param tstep=6u
 
 vdd vdd 0 {vdd}
 vinp inp0 0 pwl(0 2.2 {tstep} 2.2 {tstep+1n} 2.25)
@@ -17,7 +17,7 @@ let start_vbn = v(xdut.vbn)
 alterparam cmfb_start = $&start_vbn
 reset
 save v(outp) v(outn) v(xdut.p1)
-tran 10n 42u
+tran 10n 33u
 write f3db.raw v(outp) v(outn) v(xdut.p1)
 .endc
 .end

@@ -14,9 +14,9 @@ let start_vbn = v(xdut.vbn)
 alterparam cmfb_start = $&start_vbn
 reset
 save i(vdd) i(vdig)
-tran 10n 30u
-meas tran idd avg i(vdd) from=10u to=30u
-meas tran idig avg i(vdig) from=10u to=30u
+tran 10n 25u
+meas tran idd avg i(vdd) from=5u to=25u
+meas tran idig avg i(vdig) from=5u to=25u
 let power_mw = -idd * @vdd[dc] * 1000
 let digital_uw = -idig * @vdig[dc] * 1e6
 echo "power_mw = $&power_mw"

@@ -23,7 +23,7 @@ if supply > 3.5
 end
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
-tran 10n 59.5u
+tran 10n 49u
 write psr.raw v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
 .endc
 .end

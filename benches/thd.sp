@@ -17,11 +17,11 @@ let start_vbn = v(xdut.vbn)
 alterparam cmfb_start = $&start_vbn
 reset
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
-tran 10n 71u
+tran 10n 66u
 write thd.raw v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
-meas tran v1p_max max v(xdut.v1p) from=30u to=70u
-meas tran v1p_min min v(xdut.v1p) from=30u to=70u
-meas tran outp_max max v(outp) from=30u to=70u
-meas tran outp_min min v(outp) from=30u to=70u
+meas tran v1p_max max v(xdut.v1p) from=25u to=65u
+meas tran v1p_min min v(xdut.v1p) from=25u to=65u
+meas tran outp_max max v(outp) from=25u to=65u
+meas tran outp_min min v(outp) from=25u to=65u
 .endc
 .end

@@ -57,11 +57,21 @@ let pm_deg = 180 + loop_deg_at
 print crossover_hz dc_gain_db pm_deg
 
 tran 1n $&tend
-* p2 from clk's fall in each of the last four periods, read 5 ns before p2 falls through its middle
+* p2 from clk's fall in each of the last four periods, read 5 ns before p2 falls through its middle,
+* and the end of the p1 before it, where both OTAs' CMFB capacitors take vcms
 let worst = 0
 let peak = 0
+let worst_p1 = 0
 let index = 7
 while index < 11
+  let begin = index * tperiod
+  meas tran t_p1 when v(p1)=$&vhalf fall=1 td=$&begin
+  let instant_p1 = t_p1 - 5e-9
+  meas tran p1_out find v(vcms) at=$&instant_p1
+  meas tran p1_in find v(vcmo) at=$&instant_p1
+  if abs(p1_out - p1_in) > worst_p1
+    let worst_p1 = abs(p1_out - p1_in)
+  end
   let start = (index + 0.5) * tperiod
   meas tran t_fall when v(p2)=$&vhalf fall=1 td=$&start
   let instant = t_fall - 5e-9
@@ -82,6 +92,7 @@ while index < 11
 end
 let error_mv = worst * 1000
 let kick_mv = peak * 1000
-print error_mv kick_mv
+let p1_error_mv = worst_p1 * 1000
+print error_mv kick_mv p1_error_mv
 .endc
 .end

@@ -23,15 +23,15 @@ SPREAD_WINDOW = 40e-9
 SPREAD_STEP = 2e-9
 # a tenth of the output ripple that the psr limit of 45 dB allows at 50 mV
 DRIFT_LIMIT = 28e-6
-# the step of benches/f3db.sp (at tstep, 100 mV differential, run to 42 us), read from
+# the step of benches/f3db.sp (at tstep, 100 mV differential, run to 33 us), read from
 # STEP_SETTLE before it to STEP_AFTER clock periods past it; the model's step is the same
-STEP_TIME = 15e-6
+STEP_TIME = 6e-6
 STEP_HEIGHT = 0.1
 STEP_SETTLE = 5e-6
 STEP_AFTER = 50
 # records of benches/thd.sp and benches/psr.sp, read from these instants on
-THD_START = 30e-6
-PSR_START = 25e-6
+THD_START = 25e-6
+PSR_START = 15e-6
 # power-up record of benches/powerup.sp, and the time after the ramp to which its outputs must be
 # shown to stay settled, the limit of the power-up row
 POWERUP_STOP = 81e-6

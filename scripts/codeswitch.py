@@ -70,7 +70,6 @@ INSTANTS = {f"{line}{k}{suffix}_ns": (f"xdut.{line}{k}{suffix}", edge)
 CONTROL = """.csparam logic_half={{vdd_dig/2}}
 .csparam line_half={{vdd/2}}
 .control
-{start}
 * ngspice cuts trtol to 1 for the bridges, which doubles the run; the filter keeps
 * the default of every other transient bench, and the bridges' edges are breakpoints
 set xtrtol=7
@@ -107,7 +106,7 @@ def control(stop):
                   f"let {key}_ns = t_{key} * 1e9",
                   f'echo "{name} = $&{key}_ns"']
     return CONTROL.format(saved=" ".join(f"v({node})" for node in SHIFTED), stop=stop, write=WRITE,
-                          instants="\n".join(lines), start="\n".join(phasedeck.START_CONTROL))
+                          instants="\n".join(lines))
 
 
 def bank_gaps(figures):

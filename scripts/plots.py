@@ -48,7 +48,7 @@ def response(run, corner, path):
 
 def spectrum_plot(run, corner, path):
     folder = os.path.join(run, "thd", corner)
-    record = benchpost.output_samples(os.path.join(folder, "thd.raw"), 30e-6, 81)
+    record = benchpost.output_samples(os.path.join(folder, "thd.raw"), benchpost.THD_START, 81)
     samples = record[:-1]
     result = spectrum.distortion(samples, 1, wrap=record[-1])
     amplitude = spectrum.amplitudes(samples)

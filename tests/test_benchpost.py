@@ -59,14 +59,14 @@ def test_f3db_of_the_design_response(tmp_path):
     denominator = ratios.denominator()
     count = 200
     response = signal.lfilter(numerator, denominator, np.ones(count))
-    step_index = int(round(15e-6 / PERIOD))
+    step_index = int(round(benchpost.STEP_TIME / PERIOD))
 
     # the first sample after the step carries one period of delay
     def output(t):
         index = np.round((t - SAMPLE_INSTANT) / PERIOD).astype(int) - step_index
         return 0.1 * np.where(index >= 1, response[np.clip(index - 1, 0, count - 1)], 0.0)
 
-    held_output(tmp_path / "f3db.raw", 42e-6, output)
+    held_output(tmp_path / "f3db.raw", 33e-6, output)
     figures = benchpost.f3db(str(tmp_path))
     expected, gain = design.f3db(ratios)
     assert figures["f3db_khz"] == pytest.approx(expected / 1e3, rel=1e-3)
@@ -74,7 +74,7 @@ def test_f3db_of_the_design_response(tmp_path):
 
 
 def test_f3db_with_the_wrong_sign_fails(tmp_path):
-    held_output(tmp_path / "f3db.raw", 47e-6, lambda t: np.where(t > 15e-6, -0.1, 0.0))
+    held_output(tmp_path / "f3db.raw", 33e-6, lambda t: np.where(t > benchpost.STEP_TIME, -0.1, 0.0))
     with pytest.raises(stepresponse.StepResponseError):
         benchpost.f3db(str(tmp_path))
 
