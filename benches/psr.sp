@@ -4,9 +4,8 @@ vdd vdd 0 sin({vdd} 0.05 30k)
 vinp inp0 0 2.2
 vinn inn0 0 2.2
 
-* some mismatch samples stop at a clk edge with "timestep too small" at node clk: at typ
-* they run through with abstol 1e-11, and at fast only under reltol 3e-4 as well
-.csparam supply={vdd}
+* some mismatch samples at typ stopped at a clk edge with "timestep too small" at node clk,
+* and run through with abstol 1e-11
 
 .include benches/filter.spice
 .include benches/start.spice
@@ -18,9 +17,6 @@ let start_vbn = v(xdut.vbn)
 alterparam cmfb_start = $&start_vbn
 reset
 option abstol=1e-11
-if supply > 3.5
-  option reltol=3e-4
-end
 set filetype=binary
 save v(outp) v(outn) v(xdut.p1) v(xdut.vcmo) v(xdut.vcms) v(vdd)
 tran 10n 49u

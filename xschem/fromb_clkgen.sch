@@ -674,3 +674,96 @@ C {devices/lab_pin.sym} 2220 1880 0 0 {name=l198 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} 2260 1910 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 1880 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {200 fF line, edges under 2 ns} 2200 1935 0 0 0.2 0.2 {}
+T {wire loads} -120 2120 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2260 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l201 sig_type=std_logic lab=clkb_n}
+C {devices/lab_pin.sym} 0 2290 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {wire load estimate} -40 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 280 2260 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 280 2230 0 0 {name=l203 sig_type=std_logic lab=clk_l}
+C {devices/lab_pin.sym} 280 2290 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {wire load estimate} 240 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 2260 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2230 0 0 {name=l205 sig_type=std_logic lab=clkb_l}
+C {devices/lab_pin.sym} 560 2290 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {wire load estimate} 520 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2260 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 840 2230 0 0 {name=l207 sig_type=std_logic lab=ls}
+C {devices/lab_pin.sym} 840 2290 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {wire load estimate} 800 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1120 2260 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2230 0 0 {name=l209 sig_type=std_logic lab=lsb}
+C {devices/lab_pin.sym} 1120 2290 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {wire load estimate} 1080 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2260 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2230 0 0 {name=l211 sig_type=std_logic lab=nor1}
+C {devices/lab_pin.sym} 1400 2290 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {wire load estimate} 1360 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2260 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 2230 0 0 {name=l213 sig_type=std_logic lab=nor1b}
+C {devices/lab_pin.sym} 1680 2290 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {wire load estimate} 1640 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1960 2260 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1960 2230 0 0 {name=l215 sig_type=std_logic lab=nor2}
+C {devices/lab_pin.sym} 1960 2290 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {wire load estimate} 1920 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 2260 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2240 2230 0 0 {name=l217 sig_type=std_logic lab=nor2b}
+C {devices/lab_pin.sym} 2240 2290 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {wire load estimate} 2200 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 2260 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2230 0 0 {name=l219 sig_type=std_logic lab=lag1}
+C {devices/lab_pin.sym} 2520 2290 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {wire load estimate} 2480 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 2260 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 2230 0 0 {name=l221 sig_type=std_logic lab=lag1b}
+C {devices/lab_pin.sym} 2800 2290 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {wire load estimate} 2760 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3080 2260 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 3080 2230 0 0 {name=l223 sig_type=std_logic lab=lag2}
+C {devices/lab_pin.sym} 3080 2290 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {wire load estimate} 3040 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2560 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2530 0 0 {name=l225 sig_type=std_logic lab=lag2b}
+C {devices/lab_pin.sym} 0 2590 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {wire load estimate} -40 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 280 2560 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 280 2530 0 0 {name=l227 sig_type=std_logic lab=nor1_mid}
+C {devices/lab_pin.sym} 280 2590 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {wire load estimate} 240 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 2560 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2530 0 0 {name=l229 sig_type=std_logic lab=nor2_mid}
+C {devices/lab_pin.sym} 560 2590 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {wire load estimate} 520 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2560 0 0 {name=C16 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 840 2530 0 0 {name=l231 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 840 2590 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {to both cores} 800 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1120 2560 0 0 {name=C17 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2530 0 0 {name=l233 sig_type=std_logic lab=p1b}
+C {devices/lab_pin.sym} 1120 2590 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {to both cores} 1080 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2560 0 0 {name=C18 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2530 0 0 {name=l235 sig_type=std_logic lab=p1d}
+C {devices/lab_pin.sym} 1400 2590 0 0 {name=l236 sig_type=std_logic lab=vss}
+T {to both cores} 1360 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2560 0 0 {name=C19 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 2530 0 0 {name=l237 sig_type=std_logic lab=p1db}
+C {devices/lab_pin.sym} 1680 2590 0 0 {name=l238 sig_type=std_logic lab=vss}
+T {to both cores} 1640 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1960 2560 0 0 {name=C20 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1960 2530 0 0 {name=l239 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1960 2590 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {to both cores} 1920 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 2560 0 0 {name=C21 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 2240 2530 0 0 {name=l241 sig_type=std_logic lab=p2b}
+C {devices/lab_pin.sym} 2240 2590 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {to both cores} 2200 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 2560 0 0 {name=C22 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2530 0 0 {name=l243 sig_type=std_logic lab=p2d}
+C {devices/lab_pin.sym} 2520 2590 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {to both cores} 2480 2615 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 2560 0 0 {name=C23 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 2530 0 0 {name=l245 sig_type=std_logic lab=p2db}
+C {devices/lab_pin.sym} 2800 2590 0 0 {name=l246 sig_type=std_logic lab=vss}
+T {to both cores} 2760 2615 0 0 0.2 0.2 {}

@@ -50,9 +50,9 @@ C {devices/lab_pin.sym} 740 290 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {follower side of the pair} 680 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 560 0 0 {name=M4
-l=4u
-w=10u
-ng=1
+l=2u
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -61,11 +61,11 @@ C {devices/lab_pin.sym} 380 530 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 560 0 0 {name=l14 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 380 590 0 0 {name=l15 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 380 560 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {mirror: long for 45 dB} 320 615 0 0 0.2 0.2 {}
+T {mirror: its VSG near vdd/3, so that both halves sit at the same drain voltages} 320 615 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 560 0 0 {name=M5
-l=4u
-w=10u
-ng=1
+l=2u
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
