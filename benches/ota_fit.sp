@@ -43,6 +43,10 @@ xcln 0 outn 0 0 sg13_hv_nmos w=153u l=4.5u ng=34
 ifbp 0 fbp dc 0 ac 0
 ifbn 0 fbn dc 0 ac 0
 
+* charge steps into the summing nodes for the common-mode staircase, off until the last transient
+istepp sump 0 pulse(0 0 2.26u 1n 1n 100n 2u)
+istepn 0 sumn pulse(0 0 2.26u 1n 1n 100n 2u)
+
 * dc ties, open above a few hertz, reset to the transient's end values before the ac runs
 vtiep fbp tiep {2*vdd/3-0.5}
 ltiep tiep sumn 1e9
@@ -128,6 +132,27 @@ while $step_index le 40
   end
   let next_index = $step_index + 1
   set step_index = "$&next_index"
+end
+
+* output common mode against differential level with the switched-capacitor CMFB acting: from the
+* settled state, 0.1 pC into each summing node every 2 us from 2.26 us moves the output about 50 mV a side, and
+* each level is read in the p1 phase before the next step
+alter vtiep dc = $&tran1.tie_p
+alter vtien dc = $&tran1.tie_n
+alter vtiecm dc = $&tran1.tie_cm
+alter @istepp[pulse] = [ 0 1u 2.26u 1n 1n 100n 2u ]
+alter @istepn[pulse] = [ 0 1u 2.26u 1n 1n 100n 2u ]
+tran 0.5n 22.24u 0 2n
+let vod = v(outp) - v(outn)
+set stair_index = 0
+while $stair_index le 10
+  let window_start = 2.1u + 2u * $stair_index
+  let window_end = window_start + 0.14u
+  meas tran stair_vod avg vod from=$&window_start to=$&window_end
+  meas tran stair_cm avg v(cm) from=$&window_start to=$&window_end
+  echo "staircase $&stair_vod common $&stair_cm"
+  let next_index = $stair_index + 1
+  set stair_index = "$&next_index"
 end
 
 .endc

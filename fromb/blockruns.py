@@ -10,7 +10,6 @@ from fromb import benchpost, modelfit, rawfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CV_CELL = "fromb_capunit"
-CV_SPAN = 0.6
 CV_STEP = 0.01
 CV_FREQUENCY = 100e3
 
@@ -72,10 +71,10 @@ def run_ota(folder, header, netlist, environment=None):
     return modelfit.read_ota_log(text)
 
 
-def cv_deck(header, netlist, bias, plate):
-    """Unit capacitor swept about bias with its plate at plate, and one more for its bottom plate."""
-    voltages = np.round(np.arange(bias - CV_SPAN, bias + CV_SPAN + CV_STEP / 2, CV_STEP), 6)
-    lines = [f"* {CV_CELL} C-V about {bias:.3f} V with the plate at {plate:.3f} V, and its bottom plate",
+def cv_deck(header, netlist, bias, plate, low, high):
+    """Unit capacitor swept from low to high with its plate at plate, and one more at bias for its bottom plate."""
+    voltages = np.round(np.linspace(low, high, int(round((high - low) / CV_STEP)) + 1), 6)
+    lines = [f"* {CV_CELL} C-V from {low:.3f} to {high:.3f} V with the plate at {plate:.3f} V, and its bottom plate",
              f'.include "{os.path.abspath(header)}"', f'.include "{os.path.abspath(netlist)}"']
     for index, voltage in enumerate(voltages):
         lines += [f"xcap{index} gate{index} plate{index} 0 {CV_CELL}",
@@ -96,9 +95,10 @@ def cv_deck(header, netlist, bias, plate):
 
 
 def run_cv(folder, header, netlist, vdd, environment=None):
-    """C-V fit of the unit capacitor at the bias that vdd gives, and its bottom-plate share."""
+    """C-V fit of the unit capacitor over the window that vdd gives, and its bottom-plate share."""
     bias, plate = modelfit.capacitor_bias(vdd)
-    text, voltages = cv_deck(header, netlist, bias, plate)
+    low, high = modelfit.capacitor_window(vdd)
+    text, voltages = cv_deck(header, netlist, bias, plate, low, high)
     path = os.path.join(folder, "cv_model.raw")
     if os.path.exists(path):
         os.remove(path)
@@ -109,7 +109,7 @@ def run_cv(folder, header, netlist, vdd, environment=None):
     omega = 2 * np.pi * CV_FREQUENCY
     curve = np.array([plot[f"i(vplate{index})"][0].imag / omega for index in range(len(voltages))])
     bottom = abs(plot["i(vsubstrate_b)"][0].imag) / omega
-    return modelfit.capacitor(voltages, curve, bias, bottom)
+    return modelfit.capacitor(voltages, curve, bias, bottom, low, high)
 
 
 def run_f3db(folder, header, netlist, environment=None):
@@ -125,8 +125,9 @@ def fit(folder, header, netlist, vdd, environment=None):
     """Block runs and the parameters they give, with the figures to print."""
     ota = run_ota(folder, header, netlist, environment)
     profile = modelfit.gain_profile(ota.levels, ota.gains_db, ota.gain_db)
+    common_law = modelfit.common_mode_law(ota.staircase_levels, ota.staircase_common)
     cv, bottom_share = run_cv(folder, header, netlist, vdd, environment)
-    parameters = modelfit.parameters(ota, profile, cv, bottom_share, vdd)
+    parameters = modelfit.parameters(ota, profile, cv, bottom_share, vdd, common_law)
     figures = {
         "ota_gain_db": profile.gain_db,
         "ota_droop_db_per_v2": profile.droop_db,
@@ -138,8 +139,18 @@ def fit(folder, header, netlist, vdd, environment=None):
         "swing_low_v": parameters.SWING_LOW,
         "swing_high_v": parameters.SWING_HIGH,
         "vocm_v": ota.vocm,
+        "cmfb_slope_v": common_law.slope,
+        "cmfb_overdrive_v": common_law.overdrive,
+        "cmfb_fit_rms_mv": common_law.rms_error * 1e3,
+        "cm_shift_1vpp_mv": float(common_law.shift(0.25)) * 1e3,
         "cv_bias_v": cv.bias,
         "cv_c0_ff": cv.c0 * 1e15,
+        "cv_threshold_v": cv.threshold,
+        "cv_slope_v": cv.slope,
+        "cv_linear_per_v": cv.linear,
+        "cv_fit_rms_ppm": cv.rms_error * 1e6,
+        "cv_low_v": cv.low,
+        "cv_high_v": cv.high,
         "cv_a1": cv.a1,
         "cv_a2": cv.a2,
         "cv_bottom_share": bottom_share,

@@ -4,11 +4,13 @@ module fromb_model #(
   parameter real VCMO_SHARE = 2.0 / 3.0,
   parameter real VCMI_SHARE = 0.152,
 
-  // unit gate capacitor, C(V) = UNIT_CAP (1 + CV_A1 (V - CV_BIAS) + CV_A2 (V - CV_BIAS)^2)
-  parameter real UNIT_CAP = 89.0e-15,
+  // unit gate capacitor in strong inversion, UNIT_CAP at CV_BIAS:
+  // C(V) = C_full (1 - CV_SLOPE / (V - CV_THRESHOLD) + CV_LINEAR (V - CV_BIAS))
+  parameter real UNIT_CAP = 86.2e-15,
   parameter real CV_BIAS = 1.70,
-  parameter real CV_A1 = 0.03,
-  parameter real CV_A2 = -0.03,
+  parameter real CV_THRESHOLD = 0.608,
+  parameter real CV_SLOPE = 0.0524,
+  parameter real CV_LINEAR = 0.0037,
   // channel-to-substrate capacitance of the 0.5 V plate, a share of UNIT_CAP
   parameter real BOTTOM_SHARE = 0.23,
 
@@ -16,6 +18,9 @@ module fromb_model #(
   parameter real OTA_GAIN_DB = 77.0,
   parameter real OTA_DROOP_DB = 21.0,
   parameter real OTA_GBW = 18.0e6,
+  // output common mode set by the CMFB's gate capacitors, with their slope and overdrive
+  parameter real CMFB_SLOPE = 0.040,
+  parameter real CMFB_OVERDRIVE = 0.734,
   parameter real OTA_INPUT_CAP = 0.6e-12,
   parameter real SWING_LOW = 1.67,
   parameter real SWING_HIGH = 2.73,
@@ -55,16 +60,24 @@ module fromb_model #(
   logic shorted;
   int   short_count;
 
+  localparam real FULL_CAP = UNIT_CAP / (1.0 - CV_SLOPE / (CV_BIAS - CV_THRESHOLD));
+  // the law holds in strong inversion only; a search that strays below this overdrive is held there
+  localparam real LEAST_OVERDRIVE = 0.1;
+
+  function automatic real overdrive(real v);
+    return (v - CV_THRESHOLD > LEAST_OVERDRIVE) ? v - CV_THRESHOLD : LEAST_OVERDRIVE;
+  endfunction
+
+  // charge above its value at CV_BIAS, the integral of C(V)
   function automatic real charge(real units, real v);
     real dv;
     dv = v - CV_BIAS;
-    return units * UNIT_CAP * (dv + CV_A1 * dv * dv / 2.0 + CV_A2 * dv * dv * dv / 3.0);
+    return units * FULL_CAP * (dv - CV_SLOPE * $ln(overdrive(v) / (CV_BIAS - CV_THRESHOLD))
+                               + CV_LINEAR * dv * dv / 2.0);
   endfunction
 
   function automatic real capacitance(real units, real v);
-    real dv;
-    dv = v - CV_BIAS;
-    return units * UNIT_CAP * (1.0 + CV_A1 * dv + CV_A2 * dv * dv);
+    return units * FULL_CAP * (1.0 - CV_SLOPE / overdrive(v) + CV_LINEAR * (v - CV_BIAS));
   endfunction
 
   function automatic real fixed_cap(real units);
@@ -90,22 +103,42 @@ module fromb_model #(
     return v;
   endfunction
 
-  function automatic real ota_gain(real difference);
-    real level;
-    level = difference / 2.0;
-    return 10.0 ** ((OTA_GAIN_DB - OTA_DROOP_DB * level * level) / 20.0);
+  // differential input that holds the output at d: the integral of 1/A(x) from 0 to d, with the
+  // incremental gain A(x) = 10^((OTA_GAIN_DB - OTA_DROOP_DB (x/2)^2)/20), summed as a power series
+  function automatic real ota_input(real difference);
+    real rate, term, total;
+    rate = OTA_DROOP_DB * $ln(10.0) / 80.0;
+    term = difference;
+    total = difference;
+    for (int n = 1; n < 60; n++) begin
+      term = term * rate * difference * difference / n;
+      total = total + term / (2 * n + 1);
+      if (term < 1.0e-18 * difference && term > -1.0e-18 * difference) break;
+    end
+    return total / 10.0 ** (OTA_GAIN_DB / 20.0);
   endfunction
 
   function automatic real beta(real integrating, real branches);
     return integrating * UNIT_CAP / ((integrating + branches) * UNIT_CAP + fixed_cap(integrating + branches));
   endfunction
 
-  // OTA balance: d = A(d) (v(sumn) - v(sump)) with outputs at VCMO +- d/2
+  // The CMFB holds the summed charge of the gate capacitors from each output to its own node, so the
+  // common mode falls as the level a side nears their overdrive; the level is held just below it.
+  function automatic real common_mode(real difference);
+    real ratio;
+    ratio = difference / (2.0 * CMFB_OVERDRIVE);
+    if (ratio * ratio > 0.95) ratio = 0.9746794344808963;
+    return VCMO + CMFB_SLOPE / 2.0 * $ln(1.0 - ratio * ratio);
+  endfunction
+
+  // OTA balance: v(sumn) - v(sump) = ota_input(d) with outputs at common_mode(d) +- d/2
   function automatic real balance(int i, real branches, real difference);
     real sp, sn;
-    sp = node_voltage(node[i][0], feedback_units[i], branches, VCMO + difference / 2.0, sum[i][0]);
-    sn = node_voltage(node[i][1], feedback_units[i], branches, VCMO - difference / 2.0, sum[i][1]);
-    return difference - ota_gain(difference) * (sn - sp);
+    sp = node_voltage(node[i][0], feedback_units[i], branches, common_mode(difference) + difference / 2.0,
+                      sum[i][0]);
+    sn = node_voltage(node[i][1], feedback_units[i], branches, common_mode(difference) - difference / 2.0,
+                      sum[i][1]);
+    return ota_input(difference) - (sn - sp);
   endfunction
 
   // one phase of integrator i: settled output, then one-pole settling from the phase's start
@@ -136,8 +169,8 @@ module fromb_model #(
     end
 
     d = final_d + (start - final_d) * $exp(-SETTLE_TIME * 2.0 * PI * OTA_GBW * beta(feedback_units[i], branches));
-    out[i][0] = VCMO + d / 2.0;
-    out[i][1] = VCMO - d / 2.0;
+    out[i][0] = common_mode(d) + d / 2.0;
+    out[i][1] = common_mode(d) - d / 2.0;
     for (int s = 0; s < 2; s++)
       sum[i][s] = node_voltage(node[i][s], feedback_units[i], branches, out[i][s], sum[i][s]);
   endtask
