@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from fromb import benchpost, blockruns, model, modelfit, phasedeck, rawfile, spectrum  # noqa: E402
 
+ROOT = blockruns.ROOT
 DECK = "benches/thd.sp"
 MEASURES = ("v1p_max", "v1p_min", "outp_max", "outp_min")
 AMPLITUDE = re.compile(rf"^\.param amp=({modelfit.NUMBER})[ \t]*$", re.M)
@@ -29,7 +30,7 @@ class BenchError(RuntimeError):
 
 def deck_text(header, netlist, amp=None):
     """The thd deck through the header and netlist, with its amp set when given, and the amp it runs at."""
-    text = blockruns.compose(DECK, header, netlist)
+    text = blockruns.compose(DECK, header, netlist, root=ROOT)
     found = AMPLITUDE.findall(text)
     if len(found) != 1:
         raise BenchError(f"{DECK} sets amp {len(found)} times, not once")

@@ -1,4 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
+import dataclasses
+import math
 
 import numpy as np
 import pytest
@@ -6,23 +8,28 @@ import pytest
 from fromb import design, model
 from fromb.model import ModelError
 
-# linear capacitors, an OTA of near-infinite gain and bandwidth, and no summing-node load
-IDEAL = model.Parameters(CV_A1=0.0, CV_A2=0.0, BOTTOM_SHARE=0.0, OTA_INPUT_CAP=0.0, OTA_GAIN_DB=200.0,
-                         OTA_DROOP_DB=0.0, OTA_GBW=1e12)
-# nonlinear capacitors and an output limit of 0.45 V a side; the OTA's own droop would
-# partly cancel the capacitors' third harmonic, so it is left out
-LIMITED = model.Parameters(CV_A1=0.05, CV_A2=-0.05, OTA_DROOP_DB=0.0, SWING_LOW=2.2 - 0.45,
-                           SWING_HIGH=2.2 + 0.45)
+# linear capacitors, an OTA of near-infinite gain and bandwidth, no summing-node load and a fixed
+# output common mode
+IDEAL = model.Parameters(CV_SLOPE=0.0, CV_LINEAR=0.0, BOTTOM_SHARE=0.0, OTA_INPUT_CAP=0.0, OTA_GAIN_DB=200.0,
+                         OTA_DROOP_DB=0.0, OTA_GBW=1e12, CMFB_SLOPE=0.0)
+# nonlinear capacitors and an output limit of 0.45 V a side; the OTA's own droop and the common
+# mode's shift would add to the capacitors' third harmonic, so they are left out
+LIMITED = model.Parameters(CV_SLOPE=0.05, CV_THRESHOLD=0.6, CV_LINEAR=0.0, OTA_DROOP_DB=0.0, CMFB_SLOPE=0.0,
+                           SWING_LOW=2.2 - 0.45, SWING_HIGH=2.2 + 0.45)
+# linear capacitors with the common mode moved by the CMFB law
+SHIFTED = dataclasses.replace(IDEAL, CMFB_SLOPE=0.04, CMFB_OVERDRIVE=0.5)
+# the same with nonlinear capacitors, whose first-order coefficient mixes the shift into the signal
+MIXED = dataclasses.replace(LIMITED, CMFB_SLOPE=0.04, CMFB_OVERDRIVE=0.5)
 SWITCH_EDGE = 200
 
 
 @pytest.fixture(scope="module")
 def executables(tmp_path_factory):
-    """Both models, each compiled by its own Verilator process at the same time."""
-    folders = {name: str(tmp_path_factory.mktemp(name)) for name in ("ideal", "limited")}
+    """Every model, each compiled by its own Verilator process, two at a time."""
+    variants = {"ideal": IDEAL, "limited": LIMITED, "shifted": SHIFTED, "mixed": MIXED}
+    folders = {name: str(tmp_path_factory.mktemp(name)) for name in variants}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        builds = {name: pool.submit(model.build, parameters, folders[name])
-                  for name, parameters in (("ideal", IDEAL), ("limited", LIMITED))}
+        builds = {name: pool.submit(model.build, parameters, folders[name]) for name, parameters in variants.items()}
         return {name: build.result() for name, build in builds.items()}
 
 
@@ -34,6 +41,16 @@ def ideal(executables):
 @pytest.fixture(scope="module")
 def limited(executables):
     return executables["limited"]
+
+
+@pytest.fixture(scope="module")
+def shifted(executables):
+    return executables["shifted"]
+
+
+@pytest.fixture(scope="module")
+def mixed(executables):
+    return executables["mixed"]
 
 
 def design_units():
@@ -98,6 +115,26 @@ def test_output_limit_clips(limited):
     assert 2 * beyond.fundamental < 2.0
 
 
+def test_common_mode_follows_the_cmfb_law(shifted):
+    samples = model.run(shifted, wave="tone", amplitude=1.6, first=100.25e-6, count=80)
+    level = (samples[:, 1] - samples[:, 2]) / 2
+    common = (samples[:, 1] + samples[:, 2]) / 2
+    expected = SHIFTED.VCMO_SHARE * SHIFTED.VDD + 0.02 * np.log(1 - (level / 0.5) ** 2)
+    assert np.max(np.abs(level)) > 0.35
+    assert common == pytest.approx(expected, abs=1e-9)
+
+
+def test_common_mode_shift_alone_leaves_no_distortion(shifted):
+    result, _ = model.tone_at_output(shifted, 1.0)
+    assert result.thd_dbc < -120
+
+
+def test_common_mode_shift_mixes_through_the_capacitors(limited, mixed):
+    alone, _ = model.tone_at_output(limited, 1.0)
+    both, _ = model.tone_at_output(mixed, 1.0)
+    assert abs(both.harmonic_dbc(3) - alone.harmonic_dbc(3)) > 1.0
+
+
 def test_bad_stimulus_fails(ideal):
     with pytest.raises(ModelError, match="wave"):
         model.run(ideal, wave="square", count=4)
@@ -115,6 +152,7 @@ def test_garbled_model_output_fails(text):
 def test_parameters_are_all_passed():
     options = IDEAL.overrides()
     assert "-GOTA_GAIN_DB=2.000000000000e+02" in options
+    assert "-GCMFB_SLOPE=0.000000000000e+00" in options
     assert "-GINTEGRATING1=39" in options
     assert len(options) == len(model.Parameters.__dataclass_fields__)
     with pytest.raises(ModelError):

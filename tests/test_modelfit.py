@@ -7,14 +7,22 @@ from fromb import blockruns, model, modelfit
 from fromb.modelfit import FitError
 
 LEVELS = np.round(np.arange(0.025, 0.7001, 0.025), 6)
+STAIRS = np.round(np.arange(0.0, 0.5001, 0.05), 6)
 
 
-def ota_log(points, **figures):
+def staircase(slope=0.03, overdrive=0.6, vocm=2.2035):
+    law = modelfit.CommonModeLaw(slope, overdrive, 0.0, 0)
+    return [(-2 * level, vocm + float(law.shift(level))) for level in STAIRS]
+
+
+def ota_log(points, stairs=None, **figures):
     values = {"vocm_v": 2.2035, "dc_gain_db": 77.2312, "gbw_mhz": 18.6987, "beta_1mhz": 0.476857}
     values.update(figures)
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
     lines += [f"differential {level:g} gain {gain:g}" for level, gain in points]
+    lines += [f"staircase {difference} common {common}" for difference, common in
+              (staircase() if stairs is None else stairs)]
     return "\n".join(lines) + "\n"
 
 
@@ -58,6 +66,47 @@ def test_ota_log_is_read():
     assert run.vocm == pytest.approx(2.2035)
     assert run.levels.size == LEVELS.size
     assert run.gains_db[3] == pytest.approx(77.2312 - 21 * 0.1 ** 2, abs=1e-5)
+    assert run.staircase_levels == pytest.approx(STAIRS, abs=1e-6)
+    assert run.staircase_common[0] == pytest.approx(2.2035)
+
+
+def test_common_mode_law_comes_back():
+    stairs = staircase(slope=0.03, overdrive=0.6)
+    law = modelfit.common_mode_law([abs(d) / 2 for d, _ in stairs], [c for _, c in stairs])
+    assert law.slope == pytest.approx(0.03, rel=1e-3)
+    assert law.overdrive == pytest.approx(0.6, rel=1e-3)
+    assert law.rms_error < 1e-8
+    # the law falls as the level squared at first: (slope / 2) (L / overdrive)^2
+    assert float(law.shift(0.01)) == pytest.approx(-0.015 * (0.01 / 0.6) ** 2, rel=1e-3)
+
+
+def test_common_mode_law_of_a_rising_common_mode_has_a_negative_slope():
+    stairs = staircase(slope=-0.02, overdrive=0.8)
+    law = modelfit.common_mode_law([abs(d) / 2 for d, _ in stairs], [c for _, c in stairs])
+    assert law.slope == pytest.approx(-0.02, rel=1e-3)
+
+
+def test_common_mode_law_reads_only_levels_up_to_its_limit():
+    stairs = staircase(slope=0.03, overdrive=0.6)
+    common = [c for _, c in stairs]
+    common[-1] -= 0.1
+    law = modelfit.common_mode_law(STAIRS, common)
+    assert law.slope == pytest.approx(0.03, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels, common", [(STAIRS[1:], [2.2] * 10), (STAIRS[::-1], [2.2] * 11),
+                                            (STAIRS, [2.2] * 10 + [float("nan")]), (STAIRS[:3], [2.2] * 3)])
+def test_garbled_staircase_fails(levels, common):
+    with pytest.raises(FitError):
+        modelfit.common_mode_law(levels, common)
+
+
+def test_ota_log_without_its_staircase_fails():
+    points = [(level, 77.0 - 21 * level ** 2) for level in LEVELS]
+    with pytest.raises(FitError, match="staircase"):
+        modelfit.read_ota_log(ota_log(points, stairs=[]))
+    with pytest.raises(FitError):
+        modelfit.read_ota_log(ota_log(points, stairs=[(0.0, 2.2), (-0.1, "nan"), (-0.2, 2.2), (-0.3, 2.2)]))
 
 
 @pytest.mark.parametrize("change", [{"gbw_mhz": None}, {"dc_gain_db": "nan"}, {"beta_1mhz": 1.3},
@@ -103,20 +152,57 @@ def test_settling_error_is_one_pole():
     assert modelfit.settling_error(0.5, parameters) == pytest.approx(math.exp(-2 * math.pi * 1.0))
 
 
+def inversion_curve(voltage, full=91e-15, threshold=0.6, slope=0.052, linear=0.004, bias=1.7):
+    return full * (1 - slope / (voltage - threshold) + linear * (voltage - bias))
+
+
 def test_capacitor_fit_and_bottom_share():
     voltage = np.round(np.arange(1.1, 2.3001, 0.01), 6)
-    curve = 86e-15 * (1 + 0.05 * (voltage - 1.7) - 0.045 * (voltage - 1.7) ** 2)
-    result, share = modelfit.capacitor(voltage, curve, 1.7, 0.26 * 86e-15)
-    assert result.a1 == pytest.approx(0.05, rel=1e-9)
-    assert result.a2 == pytest.approx(-0.045, rel=1e-6)
-    assert share == pytest.approx(0.26, rel=1e-9)
+    curve = inversion_curve(voltage)
+    result, share = modelfit.capacitor(voltage, curve, 1.7, 0.26 * 86e-15, 1.2, 2.2)
+    assert result.threshold == pytest.approx(0.6, abs=1e-6)
+    assert result.slope == pytest.approx(0.052, rel=1e-5)
+    assert result.linear == pytest.approx(0.004, rel=1e-5)
+    assert result.c0 == pytest.approx(91e-15 * (1 - 0.052 / 1.1), rel=1e-9)
+    # first and second-order coefficients about the bias, as (13b) and the expansion of (11) give them
+    assert result.a1 == pytest.approx((0.052 / 1.1 ** 2 + 0.004) / (1 - 0.052 / 1.1), rel=1e-5)
+    assert result.a2 == pytest.approx(-0.052 / 1.1 ** 3 / (1 - 0.052 / 1.1), rel=1e-5)
+    assert share == pytest.approx(0.26 * 86e-15 / result.c0, rel=1e-9)
     with pytest.raises(FitError):
-        modelfit.capacitor(voltage, curve, 1.7, 0.0)
+        modelfit.capacitor(voltage, curve, 1.7, 0.0, 1.2, 2.2)
+
+
+def test_capacitor_fit_reads_only_its_window():
+    voltage = np.round(np.arange(0.8, 2.3001, 0.01), 6)
+    curve = np.where(voltage < 1.2, 1e-15, inversion_curve(voltage))
+    result, _ = modelfit.capacitor(voltage, curve, 1.7, 20e-15, 1.2, 2.2)
+    assert result.slope == pytest.approx(0.052, rel=1e-5)
+    assert result.points == 101
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 2.2), (1.2, 2.4), (1.8, 2.2)])
+def test_capacitor_fit_outside_its_data_fails(low, high):
+    voltage = np.round(np.arange(1.1, 2.3001, 0.01), 6)
+    with pytest.raises(FitError):
+        modelfit.capacitor(voltage, inversion_curve(voltage), 1.7, 20e-15, low, high)
+
+
+def test_capacitor_fit_of_a_falling_curve_fails():
+    voltage = np.round(np.arange(1.1, 2.3001, 0.01), 6)
+    with pytest.raises(FitError):
+        modelfit.capacitor(voltage, 2 * 91e-15 - inversion_curve(voltage), 1.7, 20e-15, 1.2, 2.2)
 
 
 def test_capacitor_bias_follows_the_supply():
     assert modelfit.capacitor_bias(3.3) == pytest.approx(((2 / 3 - 0.152) * 3.3, 0.152 * 3.3))
     assert modelfit.capacitor_bias(3.0)[0] == pytest.approx(1.544)
+
+
+def test_capacitor_window_reaches_the_swing_beyond_both_biases():
+    # at 3.0 V the input branch sits 0.2 V above the others, at 3.6 V 0.2 V below
+    assert modelfit.capacitor_window(3.3) == pytest.approx((1.6984 - 0.5, 1.6984 + 0.5))
+    assert modelfit.capacitor_window(3.0) == pytest.approx((1.544 - 0.5, 1.544 + 0.7))
+    assert modelfit.capacitor_window(3.6) == pytest.approx((1.8528 - 0.7, 1.8528 + 0.5))
 
 
 def test_includes_are_inlined(tmp_path):
