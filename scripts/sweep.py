@@ -18,8 +18,9 @@ from fromb import blockruns, cvfit, direct, model, modelfit, rawfile, spectrum  
 CELLS = ["fromb_capunit", "fromb_ota", "fromb_bias"]
 SUPPLIES = np.round(np.arange(3.0, 3.6 + 1e-9, 0.1), 3)
 AMPLITUDES = np.array([0.1, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5])
-FIGURES = ["ota_gain_db", "ota_gbw_mhz", "ota_swing_v", "swing_low_v", "swing_high_v", "cv_bias_v", "cv_a1",
-           "cv_a2", "cv_bottom_share", "ota_input_pf"]
+FIGURES = ["ota_gain_db", "ota_gbw_mhz", "ota_swing_v", "swing_low_v", "swing_high_v", "cv_bias_v", "cv_threshold_v",
+           "cv_slope_v", "cv_linear_per_v", "cv_a1", "cv_a2", "cv_bottom_share", "ota_input_pf", "cmfb_slope_v",
+           "cmfb_overdrive_v"]
 
 
 def harmonic_dbc(result, order):
