@@ -38,12 +38,20 @@ units merged into one kit device (``make extract``).
      - ``f3db_khz``, ``gain_db``
      - 15 us, 25 us
    * - ``thd``
-     - 25 kHz tone at ``amp`` volts peak to peak differential (1.0 by
-       default), coherent FFT of one tone period, 80 samples, whose wrap sample
-       must repeat the first within -80 dBc (``fromb.spectrum``)
+     - ``benches/thd.sp`` on transistors through signoff's header and netlist
+       (``scripts/thd.py``, a command bench): 25 kHz tone at ``amp`` volts peak
+       to peak differential (1.0 by default, or signoff's ``amp``), coherent FFT
+       of one tone period, 80 samples, whose wrap sample must repeat the first
+       within -80 dBc (``fromb.spectrum``). Beside the deck, in the same run, the
+       model's block fits and build of the ``model`` bench; the model then runs
+       at the transistors' output level (*Real-number model*). Any error in the
+       deck's log fails the run.
      - ``thd_dbc``, ``hd2_dbc``, ``hd3_dbc``, ``thd_spread_db`` (the spread
-       over the last 40 ns before the sampling instant), and the extremes of V1
-       and of the output
+       over the last 40 ns before the sampling instant), the extremes of V1
+       and of the output, ``cm_ripple_mv`` (the output common mode at twice the
+       tone), ``model_thd_1vpp_dbc``, ``model_cm_ripple_mv``,
+       ``thd_model_gap_db`` (row ``thd_model_gap``, 6 dB) and the fits behind
+       the model
      - 30 us, 40 us
    * - ``psr``
      - 50 mV peak at 30 kHz on vdd, zero input, fixed-seed mismatch, a
@@ -96,10 +104,12 @@ units merged into one kit device (``make extract``).
      - coefficients beside (13b), (15a) and (15b)
      -
    * - ``model``
-     - ``benches/ota_fit.sp`` and a C-V sweep of ``fromb_capunit`` at the
-       corner, the real-number model built from their fit in Verilator with the
-       step of ``f3db`` and a 25 kHz tone, and beside them ``benches/f3db.sp``
-       again on transistors (*Real-number model*)
+     - ``benches/ota_fit.sp`` (gain, bandwidth, gain against output level and a
+       common-mode staircase with the CMFB acting) and a C-V sweep of
+       ``fromb_capunit`` over every capacitor's swing at the corner, the
+       real-number model built from their fit in Verilator with the step of
+       ``f3db`` and a 25 kHz tone, and beside them ``benches/f3db.sp`` again on
+       transistors (*Real-number model*)
      - ``f3db_error_pct``, ``thd_2vpp_dbc``, ``ota_swing_v``, the model's
        -3 dB frequency at codes 01, 10 and 11, and every fitted parameter
      - 15 us, 25 us
@@ -190,7 +200,11 @@ CPU time a run
 --------------
 
 Each run is one ngspice thread, except a run of the model bench, which runs its
-transistor step as a second process beside its block runs and model.
+transistor step as a second process beside its block runs and model, and a run of
+the thd bench, which runs the model's block runs and build beside its deck. The
+model's part adds some 34 s of CPU to a thd run at typ (the OTA fit 13.8 s, of
+which the common-mode staircase 7.7 s, the C-V sweep about 1 s and the Verilator
+build 18.7 s, each measured alone).
 ``scripts/bench_times.py`` takes the time of each run from its run folder (from the
 deck's writing to the last file written), which for the model bench is its wall time,
 not its CPU time, and ``.ci/run`` prints that table and the CPU time of the whole run.

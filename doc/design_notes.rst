@@ -431,3 +431,30 @@ CI over its CPU budget
    transient of stability and noise runs 10 us instead of 20 (at slow_hot the
    margins moved by at most 0.06 degrees and noise read 142.81 against 142.44
    uVrms).
+
+Real-number model
+-----------------
+
+Model distortion 11 to 18 dB optimistic
+   With the common mode fixed, a quadratic C-V fitted over +-0.3 V and the gain
+   droop taken as a large-signal gain, the model read -95.5 dBc at typ and 1 Vpp
+   where the transistors read -84.8 (thd bench, commit 4e1a5de), and -86.6 dBc at
+   slow where they read -68.1. The transistors' output common mode carries 1.37 mV
+   at twice the tone at typ and 5.44 mV at slow, from the CMFB's MOS-gate
+   capacitors, and the capacitors' first-order coefficient mixes it into a third
+   harmonic. At 3.0 V the input branch's capacitors sit 0.2 V above the others and
+   swing up to 0.45 V past the old fit window, whose quadratic did not follow
+   their lower curvature. The gain droop's cubic term was counted three times. The
+   model now holds the outputs' common mode on a law fitted to a staircase in the
+   OTA fit, takes the strong-inversion C-V law over every capacitor's swing, and
+   integrates the inverse of the incremental gain (*Real-number model*). It reads
+   within 1 dB of the transistors at typ, slow and slow_hot, and some 4 dB below
+   them at fast.
+
+Common-mode staircase read from the operating point
+   The first staircase read its zero level within 0.24 us of the operating point
+   that starts its transient, while the CMFB's refresh capacitors still took the
+   periodic state, and every level read 0.4 to 0.5 mV high at typ against levels
+   read from the settled state. The staircase now starts 2.26 us into its
+   transient.
+

@@ -13,18 +13,34 @@ OTA and capacitors and not a typical guess.
 Equations
 ---------
 
-A capacitor of ``n`` units with ``V`` across it (gate less the 0.5 V plate)
-holds the charge
+A capacitor of ``n`` units with ``V`` across it (gate less the 0.5 V plate) is
+held in strong inversion, where its capacitance follows
 
 .. math::
 
-   q(n, V) = n C_0 \left( \Delta + \frac{a_1}{2} \Delta^2 + \frac{a_2}{3} \Delta^3 \right),
-   \qquad \Delta = V - V_R
+   C(V) = C_\infty \left( 1 - \frac{m}{V - V_T} + p \, (V - V_R) \right)
 
-which is the integral of :math:`C(V) = C_0 (1 + a_1 \Delta + a_2 \Delta^2)`.
-``C0``, ``a1`` and ``a2`` are the coefficients that ``fromb.cvfit`` fits about
-the bias ``VR``, so the model's HD2 and HD3 come from the same fit that
-``make cv`` prints. Each summing node also carries the 0.5 V plates'
+and holds the charge
+
+.. math::
+
+   q(n, V) = n C_\infty \left( (V - V_R) - m \ln \frac{V - V_T}{V_R - V_T}
+             + \frac{p}{2} (V - V_R)^2 \right)
+
+above its value at the bias ``VR``. The term in ``m`` is the inversion charge's
+own law, with ``m`` near :math:`2 \phi_t`, and ``p`` is a small linear residue of
+the gate's depletion and the charge centroid. ``UNIT_CAP`` is ``C`` at ``VR``,
+so :math:`C_\infty = C_0 / (1 - m / (V_R - V_T))`. The law is fitted from the
+corner's C-V sweep over the whole swing of every capacitor: ``CV_SWING`` (0.5 V,
+the 2 Vpp row) beyond the lowest and the highest bias. At 3.0 V the input branch
+samples the 2.2 V input common mode while every other gate sits at vcmo, so its
+capacitors sit 0.2 V above the others and the window reaches 0.7 V above ``VR``;
+at 3.6 V they sit 0.2 V below. Over these windows the law leaves 12 to 44 ppm rms,
+where a quadratic in ``V - VR`` leaves 0.1 to 0.3%, and a quadratic fitted over
++-0.3 V and used out to +0.45 V misses the curvature of the capacitors at the
+higher bias, which sets the loss of cancellation between branches at 3.0 V.
+``CV_A1`` and ``CV_A2`` of earlier fits are printed as ``cv_a1`` and ``cv_a2``, the
+law's coefficients about ``VR``. Each summing node also carries the 0.5 V plates'
 capacitance to the substrate (``BOTTOM_SHARE`` of ``C0`` a unit) and the OTA's
 input capacitance, both linear.
 
@@ -43,17 +59,50 @@ output for both feedback and damping branches, and integrator 1's output for the
 coupling branch. When p2 ends, that charge has joined the summing node.
 
 In each phase the OTA balances the two summing nodes of its integrator against
-its differential output ``d``:
+its differential output ``d``. The fit gives the incremental gain
+:math:`A(x) = 10^{(G_0 - k (x/2)^2)/20}` at each output level, so the input that
+holds the output at ``d`` is its integral
 
 .. math::
 
-   d = A(d) (v_n - v_p), \qquad A(d) = 10^{(G_0 - k (d/2)^2)/20}
+   v_n - v_p = \int_0^d \frac{dx}{A(x)}
+             = 10^{-G_0/20} \sum_{j \ge 0} \frac{\alpha^j d^{2j+1}}{j! \, (2j+1)},
+   \qquad \alpha = \frac{k \ln 10}{80}
 
-with the outputs at :math:`v_{cmo} \pm d/2`, because the CMFB holds the common
-mode. ``G0`` is the OTA's DC gain and ``k`` its droop with output level a side.
+``G0`` is the OTA's DC gain and ``k`` its droop with output level a side. Taking
+``d = A(d) (v_n - v_p)`` instead, as the first model did, counts the droop's cubic
+term three times over.
+
+The outputs sit at :math:`v_{cm} \pm d/2`, and the common mode is not fixed. The
+switched-capacitor CMFB holds the summed charge of its MOS-gate capacitors from
+each output to the CMFB node, so with ``L = d/2`` the outputs' common mode obeys
+:math:`q_c(V_c + \delta + L) + q_c(V_c + \delta - L) = 2 q_c(V_c)`. For a
+capacitor of the law above this gives, to first order in its slope,
+
+.. math::
+
+   v_{cm} = v_{cmo} + \frac{m_c}{2} \ln\left( 1 - \frac{L^2}{x_c^2} \right)
+
+a fall of :math:`(m_c / 2)(L / x_c)^2` at small levels, which grows as ``L``
+nears ``x_c``. ``CMFB_SLOPE`` (``m_c``) and ``CMFB_OVERDRIVE`` (``x_c``) are
+fitted to a staircase of output levels in ``benches/ota_fit.sp``, with the
+CMFB acting: from the settled state 0.1 pC is put into each summing node every
+2 us, about 50 mV a side, and each level's common mode is read in p1 before the
+next step. The fit takes the levels up to ``CMFB_FIT_LEVEL`` (0.35 V a side),
+past the 1 Vpp swing and inside every corner's output limit. The overdrive is
+an effective one: near threshold the CMFB capacitors fall faster than the law.
+Beyond 0.975 ``x_c`` the level is held there.
+
+This common mode follows the signal at twice its frequency, and because every
+capacitor's C rises with V (``a1`` of 0.03 to 0.08 /V), the same shift of both
+sides changes the two sides' charges by :math:`C_0 a_1 d \, \delta`. A shift
+of :math:`\delta_2 \cos 2\omega t` then puts a third harmonic of about
+:math:`a_1 \delta_2 / 2` on the charge that each branch transfers, which is the
+distortion that sets the filter's THD at every corner (*Sources of distortion*).
+
 The settled ``d`` is found with both nodes' charges held, and it is clipped at
-the output limits ``SWING_LOW`` and ``SWING_HIGH``. The output then settles
-from its value at the start of the phase with one pole:
+the output limits ``SWING_LOW`` and ``SWING_HIGH``. The output then settles from
+its value at the start of the phase with one pole:
 
 .. math::
 
@@ -63,6 +112,76 @@ where ``beta`` is the feedback factor of that integrator in that phase, the
 integrating capacitance over everything on the summing node, and
 ``t_s = 235 ns`` is the half period less the non-overlap and the delayed edges.
 The summing nodes then take the voltages that their charges give.
+
+Sources of distortion
+---------------------
+
+The transistors' THD is their third harmonic at every corner (HD2 lies 35 dB or
+more below it). On the records of the thd bench at commit 4e1a5de, the outputs'
+common mode carries a component at twice the tone of 1.37 mV at typ, 5.44 mV at
+slow, 3.08 mV at slow_hot and 0.59 mV at fast, while vcms carries 0.04 to 0.47 mV,
+so it comes from the OTAs' CMFB and not from the reference. The following runs
+of the thd deck at typ, made by hand from that commit's deck, show that the
+distortion is static and not numerical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at typ
+     - THD, dBc
+   * - the bench as it is, 1.0 Vpp
+     - -84.8
+   * - clock at 1 MHz and tone at 12.5 kHz, so every phase has twice the time
+     - -85.1
+   * - reltol 1e-4 in place of 1e-3
+     - -86.0
+   * - 0.5 Vpp
+     - -94.1
+
+A slower clock leaves the THD where it was, so settling, slewing, the OTA's
+transconductance and the switches' resistance do not set it. Halving the level
+lowers it by 9.2 dB, near the 12 dB of a third-order term. With the model's
+terms taken one at a time from the same block fits at 1 Vpp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model at 1 Vpp, THD in dBc
+     - typ
+     - slow
+     - slow_hot
+     - fast
+   * - first model (quadratic C-V over +-0.3 V, gain droop as A(d))
+     - -95.5
+     - -86.6
+     -
+     -
+   * - C-V law over the swing and the OTA's integral, common mode fixed
+     - -101.4
+     - -76.7
+     - -77.3
+     - -82.5
+   * - with the common-mode law
+     - -85.4
+     - -69.0
+     - -71.1
+     - -84.0
+   * - transistors
+     - -84.8
+     - -68.1
+     - -70.3
+     - -80.4
+
+At typ every capacitor holds the same bias, the capacitors' own third harmonic
+cancels between branches and the common-mode term sets the THD. At 3.0 V the
+branches sit at 1.54, 1.64 and 1.74 V, the cancellation is lost in part, and the
+common-mode term adds 6 to 8 dB to it. At 3.6 V the common mode moves little
+(1.0 mV at 0.25 V a side) and partly cancels the capacitors' term. The switches'
+charge injection and resistance are not modelled: bottom-plate sampling leaves
+their charge independent of the signal to first order, the slow-clock run shows
+no settling term, and the model lies within 1 dB of the transistors at typ, slow
+and slow_hot without them. At fast it reads 3.6 to 3.9 dB better than the
+transistors, and that remainder was not traced.
 
 Cutoff banks
 ------------
@@ -119,16 +238,22 @@ Verilator's ``-G``.
    * - ``VDD``, ``VCMO_SHARE``, ``VCMI_SHARE``, ``INPUT_COMMON``
      - supply, vcmo and vcmi as shares of it, input common mode
      - the corner, 2/3, 0.152, 2.2 V
-   * - ``UNIT_CAP``, ``CV_BIAS``, ``CV_A1``, ``CV_A2``
-     - unit capacitance and its C-V coefficients about the bias
-     - C-V of ``fromb_capunit`` at vcmo - vcmi with its plate at vcmi, fitted
-       over +-0.3 V
+   * - ``UNIT_CAP``, ``CV_BIAS``
+     - unit capacitance at the bias, the bias ``VR``
+     - C-V of ``fromb_capunit`` with its plate at vcmi, ``VR`` = vcmo - vcmi
+   * - ``CV_THRESHOLD``, ``CV_SLOPE``, ``CV_LINEAR``
+     - ``VT``, ``m`` and ``p`` of the strong-inversion law
+     - the same sweep, from 0.5 V below the lowest bias to 0.5 V above the
+       highest (``fromb.modelfit.capacitor_window``)
    * - ``BOTTOM_SHARE``
      - 0.5 V plate to substrate, a share of ``UNIT_CAP``
      - the same run, the substrate current with the plate driven
    * - ``OTA_GAIN_DB``, ``OTA_DROOP_DB``
      - DC gain at the common mode, droop in dB/V^2 of level a side
      - ``benches/ota_fit.sp``, gain against differential output level
+   * - ``CMFB_SLOPE``, ``CMFB_OVERDRIVE``
+     - ``m_c`` and ``x_c`` of the common-mode law
+     - ``benches/ota_fit.sp``, the common-mode staircase
    * - ``SWING_LOW``, ``SWING_HIGH``
      - output limits
      - vocm -+ the level a side at which the gain is 6 dB down
