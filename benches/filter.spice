@@ -1,8 +1,8 @@
 * the filter as every transient bench drives and loads it
 
-* pin wiring on clk (1 pF, the clock pad and its route) and on inp and inn keeps each pin
-* from a picosecond time constant behind its source resistance, which stopped transients
-* with "timestep too small"
+* pad, ESD and route on clk (1 pF) and on inp and inn (0.5 pF) keep each pin from a
+* picosecond time constant behind its source resistance: with 100 fF on the inputs a thd
+* run at fast stopped with "timestep too small" at inp as the sampling gates met the pin
 
 .include spice/fromb_biquad.spice
 .include benches/dsload.spice
@@ -13,8 +13,8 @@ rclk clk0 clk 100
 xclkwire clk 0 cparasitic c=1p
 rinp inp0 inp 500
 rinn inn0 inn 500
-xinwirep inp 0 cparasitic c=100f
-xinwiren inn 0 cparasitic c=100f
+xinwirep inp 0 cparasitic c=0.5p
+xinwiren inn 0 cparasitic c=0.5p
 
 * code 00: every bank parked
 xdut vdd vdd_dig 0 clk inp inn outp outn 0 0 vdd_dig vdd_dig fromb_biquad

@@ -5,23 +5,27 @@ Every bench is a plain ngspice deck, or a Python command where several
 simulations are needed, and is run by ``signoff`` at the four corners of the
 specification. The filter benches drive each input through 500 ohm from a source
 at 2.2 V, drive ``clk`` from ``{vdd_dig}`` with 1 ns edges through 100 ohm into
-1 pF of pad and route, put 100 fF of pin wiring on ``inp`` and ``inn``, feed
+1 pF of pad and route, put 0.5 pF of pad, ESD and route on ``inp`` and ``inn``, feed
 the ``vdd_dig`` pin from ``{vdd_dig}``, and load each output with the
 delta-sigma input of ``benches/dsload.spice`` (0.5 pF of gate sampled in p1 and
 reset in p2 by kit switches on the filter's own p1 and p2 lines, plus 0.1 pF of
-wiring). The output is read once a clock period, as p1 falls through half its
-swing, which is when the converter's sampling switch opens.
+wiring). The output is read once a clock period, 5 ns before p1 falls through
+half its swing, where it holds. The converter's sampling switch opens as p1 falls
+and kicks the output, so a reading at the edge would see the kick.
 
-Each transient except ``powerup`` starts from an operating point in which the
-summing nodes are held at 0.5 V, the CMFB nodes at 0.72 V, the OTA outputs at two
-thirds of vdd and the clock generator in the state that a low clk gives
-(``benches/start.spice``), then runs for the recovery time shown before it
-measures. ``powerup`` starts from zero on every node.
+Each transient except ``powerup`` starts from an operating point in which the OTA
+outputs are held at two thirds of vdd, integrator 1's summing nodes at
+vcmi - 0.47 (2.2 V - vcmo), integrator 2's at vcmi, each CMFB node at the
+operating point's vbn (set by ``alterparam`` and ``reset`` before the transient),
+and the clock generator in the state that a low clk gives (``benches/start.spice``).
+It then runs for the recovery time shown before it measures. The code-switch run
+keeps the CMFB nodes at 0.73 V, because its plain operating point does not
+converge with the logic in d_cosim. ``powerup`` starts from zero on every node.
 
-The simulator runs with ``method=gear reltol=1e-3`` and its default gmin, and the
-psr deck with abstol 1e-11, and at reltol 3e-4 where vdd is 3.6 V (see the design
-notes, Simulator stops at the clock pin); the code-switch deck at reltol 2e-3 (see
-the design notes, CI over its CPU budget). The
+The simulator runs with ``method=gear reltol=1e-3`` and its default gmin, the psr
+deck with abstol 1e-11 (see the design notes, Simulator stops at the clock pin),
+and the code-switch deck at reltol 2e-3 (see the design notes, CI over its CPU
+budget). The
 first integrator's core is simulated from its extraction with each capacitor's
 units merged into one kit device (``make extract``).
 
@@ -36,7 +40,7 @@ units merged into one kit device (``make extract``).
      - 100 mV differential input step, impulse response by differencing the
        sampled step response, DTFT (``fromb.stepresponse``)
      - ``f3db_khz``, ``gain_db``
-     - 15 us, 25 us
+     - 6 us, 25 us
    * - ``thd``
      - ``benches/thd.sp`` on transistors through signoff's header and netlist
        (``scripts/thd.py``, a command bench): 25 kHz tone at ``amp`` volts peak
@@ -51,15 +55,19 @@ units merged into one kit device (``make extract``).
        and of the output, ``cm_ripple_mv`` (the output common mode at twice the
        tone), ``model_thd_1vpp_dbc``, ``model_cm_ripple_mv``,
        ``thd_model_gap_db`` (row ``thd_model_gap``, 6 dB) and the fits behind
-       the model
-     - 30 us, 40 us
+       the model, and the output common mode: ``cm_dc_mv`` (its mean against
+       2/3 vdd), ``cm_track_mv`` (its greatest distance from the vcmo node),
+       ``cm_drift_mv`` and ``vcms_error_mv`` (vcms against vcmo)
+     - 25 us, 40 us
    * - ``psr``
      - 50 mV peak at 30 kHz on vdd, zero input, fixed-seed mismatch, a
        least-squares sine at 30 kHz beside an offset and a linear drift over
        one ripple period (68 samples); a drift over 28 uV across the record
        voids the run
-     - ``psr_db``, ``ripple_out_uv``, ``drift_uv``, ``fit_residual_uv``
-     - 25 us, 33.5 us
+     - ``psr_db``, ``ripple_out_uv``, ``drift_uv``, ``fit_residual_uv``,
+       ``psr_spread_db`` (the spread over the last 40 ns before the sampling
+       instant) and the output common-mode figures of ``thd``
+     - 15 us, 33.5 us
    * - ``offset``
      - zero input, fixed-seed mismatch, magnitude of the mean of 8 samples
      - ``offset_mv``, ``offset_drift_mv``
@@ -67,15 +75,16 @@ units merged into one kit device (``make extract``).
    * - ``power``
      - 25 kHz tone at 1 Vpp, mean supply current
      - ``power_mw``, ``digital_uw``
-     - 10 us, 20 us
+     - 5 us, 20 us
    * - ``powerup``
      - the whole filter from a 1 us ramp of vdd with no initial conditions,
        the input common mode following the rail and the clock running
      - ``powerup_us`` (last exit of the output common mode from 10 mV and of
        the differential output from 2 mV of their final values, less the ramp
-       end); outputs still moving over the last 10 us void the run, so a filter
-       that settles after about 40 us fails its 100 us row
-     - none, 49 us
+       end); outputs that move over the last 10 us by more than half of either
+       band, or whose straight-line drift there would take them beyond it by
+       100 us after the ramp, void the run
+     - none, 80 us
    * - ``stability``
      - the filter frozen in p1 and in p2 after a transient and tied at DC
        (``fromb.phasedeck``); each OTA's differential and CMFB loops broken
@@ -94,6 +103,18 @@ units merged into one kit device (``make extract``).
        own transfer to the output (``fromb.noise``)
      - ``noise_uvrms`` and each source's term, an estimate
      - 10 us
+   * - ``vcmbuf``
+     - ``fromb_vcmbuf`` between ``fromb_ref`` and both cores, whose branches
+       switch against vcms on the transistor clock generator, with every OTA
+       output held at 2/3 vdd and the input at 2.2 V through 500 ohm; the loop
+       gain from the closed-loop response T as T / (1 - T) in p1, where the
+       decoupling capacitor alone loads the buffer; 12 clock periods at
+       ``fclk_mhz`` (2 by default, 4 for the row at both clocks)
+     - ``pm_deg``, ``crossover_hz``, ``dc_gain_db``, ``error_mv`` (vcms against
+       vcmo 5 ns before p2 falls, worst of the last four periods), ``p1_error_mv``
+       (the same before p1 falls, where the CMFB capacitors take vcms),
+       ``kick_mv``, ``tail_ua``, ``reference_ua``, ``vbn_v``
+     - 8 periods, 4 periods
    * - ``startup``
      - ``fromb_bias`` with both OTAs as load, vdd ramped over ``ramp_us``
      - ``settle_us``, ``ibias_ua``

@@ -17,6 +17,7 @@ Function
                vdd
                 |
             fromb_ref ---- vcmo (2/3 vdd), vcmi (0.152 vdd); unfiltered taps tapg, taps
+            fromb_vcmbuf - vcms, vcmo buffered
             fromb_bias --- vbp vbpc vbnc vbn
 
    inp/inn --> fromb_int1_core --> fromb_ota --> fromb_int2_core --> fromb_ota --> outp/outn
@@ -30,7 +31,9 @@ The two integrators form a low-Q Fleischer-Laker loop with bottom-plate sampling
 Integrator 1 sums the sampled input and the sampled output, and integrator 2
 integrates integrator 1's output and carries the damping branch. The output is
 valid at the end of p1, when integrator 2 holds, and the converter samples it as p1
-falls.
+falls. The sampling and feedback gates of both integrators and both OTAs' CMFB
+capacitors switch against vcms, a buffered copy of vcmo, so the 2.2 V input common
+mode does not pump vcmo's low-pass and the output common mode sits at 2/3 vdd.
 
 Each integrator has two banks of integrating-capacitor units (31 and 62 units beside
 integrator 1's 39, 15 and 30 beside integrator 2's 16). A joined bank lies in parallel

@@ -96,6 +96,18 @@ Edge figures that moved from period to period
    edges read 1.38 to 2.26 ns in different periods. The clkgen bench runs with a
    0.2 ns largest step.
 
+Simulator stops at the clk pin traced to the generator's inner nodes
+   The "timestep too small" stops reported at node ``clk`` (psr and offset samples,
+   the code-switch run at 76 us, and a buffer bench sample at fast) were traced in
+   a fast buffer-bench sample that stopped 0.77 ns into a rising clk edge. There
+   ``clk_l`` leapt from -64 mV to 0.59 V in 62 ps. The generator's inner nodes
+   carried no wire load, so a 1 um lv pMOS drove a few femtofarads of gate, and
+   the solver could not follow. Every inner node now carries 2 fF of estimated
+   wiring and every phase line 20 fF toward both cores. The three psr samples at
+   fast that had stopped at reltol 1e-3 then ran through at 1e-3, and psr dropped
+   its reltol 3e-4 at 3.6 V. The clock rows moved little (non-overlap 5.8 to
+   13.3 ns, lag 3.5 to 7.1 ns, edges at most 2.0 ns).
+
 Drawn core
 ----------
 
@@ -299,12 +311,74 @@ Timestep too small at fast after the new clock generator
    With the redrawn generator and the default gmin, the whole sign-off run lost
    psr fast sample 3 at 49.75 us, a falling clk edge, with "timestep too small"
    at node ``clk``; a 2 ns largest step moved the stop to sample 2. No node of
-   the generator leaves its rail by more than 0.15 V there, and the cause was not
-   found. The psr deck runs at reltol 1e-4 where vdd is 3.6 V, under which all
+   the generator leaves its rail by more than 0.15 V there, and the cause was
+   found only later (Clock generator, Simulator stops at the clk pin traced to
+   the generator's inner nodes). The psr deck runs at reltol 1e-4 where vdd is 3.6 V, under which all
    three fast samples ran through, at about 2.2 times the CPU of a psr run. At
    1e-4 on every corner psr alone took 92 CPU-minutes and CI 190, over its 180,
    so the other corners and the other filter decks stay at 1e-3 and are exposed
    to the same stop.
+
+Input pins too light
+   With the clock lines loaded, a thd run at fast stopped with "timestep too
+   small" at inp at 11.5 us, as p1d closed the input gates onto a pin of 100 fF
+   behind 500 ohm (50 ps). The same deck ran through with 300 fF or 1 pF there.
+   Each input pin now carries 0.5 pF, a pad with its ESD diodes and route, like
+   the clk pin's 1 pF. The source's 500 ohm charges it in a quarter of a
+   nanosecond, so the sampled input is not moved.
+
+Output common mode 7 to 13 mV high
+   Once vcms followed vcmo within a millivolt, the output common mode sat 7 mV
+   above vcmo at typ and 11 to 13 mV at fast, and the psr record's 30 kHz
+   ripple took it to 17.7 mV against its 15 mV row. The CMFB holds the sinks'
+   gate at vbn plus the output's common-mode error, and the sinks run at vbn's
+   current density but at a folding-node drain voltage some 0.3 V lower than the
+   diode's, so they need a few millivolts more gate. An earlier buffer with 3.5 mV
+   of its own systematic error below vcmo had hidden part of it. The sinks were
+   widened by 7% (320/3 um), which put the common mode 0.2 mV from vcmo at typ and
+   the psr record's worst distance at 10.2 to 11.4 mV at fast.
+
+Driven sampling bias and the transient start
+   With both cores and both CMFBs on the buffered vcms, the slow mode of vcmo no
+   longer entered the benches through the pump, but it did through the start. At
+   slow a CMFB node started at 0.72 V against its running 0.786 V threw both
+   outputs' common mode 0.78 V up within 100 ns, because the sense capacitors
+   carry only some 0.17 of an output step onto the CMFB node's 5.6 pF of sink
+   gates. The outputs' excursion reached vcmi through the bottom plates and vcmo
+   through the vcmi filter capacitor, which moved vcmo 77 mV, and vcmo recovers
+   with its own 10 us time constant. Each deck now starts the CMFB nodes at vbn,
+   where the sinks run at the running current density (0.784 against 0.786 V at
+   slow), by an operating point, ``alterparam`` and ``reset``, and the summing
+   nodes at their running levels. vcmo then moves under 1 mV at the start. A
+   bench-only switch from each CMFB node to vbn did the same, and was dropped
+   because it joined two of the filter's blocks. The code-switch deck keeps the
+   fixed start: with its d_cosim the plain operating point does not converge.
+
+Pre-rolls after the start
+   Read again on the raw files of 71 us thd and 59.5 us psr records: thd from
+   25 us moved by 0.03 dB at typ and 0.05 dB at slow against 30 us, from 20 us by
+   0.4 dB, and from 15 us the coherence check refused the record. psr from 15 us
+   stayed within 0.8 dB of 25 us with at most 2.3 uV of drift, while from 12 us
+   the drift reached 18 uV. The limit is the offset's own build-up with the 2.25 us
+   envelope (6 mV decays to about 8 uV by 15 us), not vcmo: a ripple phase of -27
+   or 153 degrees, which would cancel the low-pass's onset, changed nothing. The
+   f3db record holds within 14 uV from 0.75 us on, against 100 uV allowed, so the
+   step moved from 15 to 6 us.
+
+Power-up slower without the pump
+   The pump's charge had acted as a second resistor on vcmo. Without it the
+   output common mode reaches 10 mV of final 45.8 to 48.8 us after the ramp, so
+   the record runs to 81 us and its stillness check carries the last 10 us on to
+   100 us.
+
+Buffer tail and offset
+   The buffer's tail was first labelled 22 to 30 uA, from the beta multiplier's
+   whole current, but vbn's diode carries only 7.6 to 10.4 uA, so the tail was
+   5.1 uA at slow and the residue at 4 MHz reached 7.9 mV. The tail is now four
+   times the diode (31 to 42 uA) with an 80/1 um pair. The mirror then sat at
+   1.86 V against the 2.2 V output, and the unequal drain voltages gave 3.5 mV of
+   systematic error at typ and 5.9 mV at slow_hot. A 20/2 um mirror, whose
+   source-gate voltage is near vdd/3, brought it to 0.3 to 2.0 mV.
 
 Cutoff banks and their control
 ------------------------------

@@ -86,9 +86,9 @@ reviews follow it.
    * - R9
      - The parked banks add 24 pF between vcmo and vcmi and form a slow mode.
      - low
-     - Not built yet: the banks come in the next step. The vcmi filter is
-       already 18 times faster than the vcmo filter.
-     - pending
+     - The parked banks sit on the ladder's unfiltered taps (P2), and the vcmi
+       filter is 18 times faster than the vcmo filter.
+     - ``ref`` and ``powerup`` at every corner with the banks parked
    * - S1
      - A tie from each summing node to a fixed source equals its source by
        construction, so the 10 mV check can never fail while the open-loop
@@ -104,17 +104,17 @@ reviews follow it.
        negative.
      - medium
      - ``offset_mv`` is the magnitude of each sample's mean before the worst
-       is taken. The model's error is not built yet and must be a magnitude
-       too.
-     - ``tests/test_benchpost.py`` feeds a negative offset; model pending
+       is taken, and ``f3db_error_pct`` and ``thd_model_gap_db`` are
+       magnitudes too.
+     - ``tests/test_benchpost.py`` feeds a negative offset; the model's tests
    * - S3
      - ``ready`` stays high for a synchroniser delay after a new cutoff code is
        written, so software can accept unsettled data.
      - medium
-     - Not built yet: the control logic must hold ``ready`` invalid for a
-       stated number of clk periods after every write, a rewrite of the same
-       code included, and its bench must check it.
-     - pending
+     - ``fromb_ctrl`` holds ``ready`` low from every write, a rewrite of the
+       same code included, until 256 clk periods after the load (*Cutoff
+       control*).
+     - ``logic``
 
 Review of the landed filter
 ---------------------------
@@ -457,3 +457,234 @@ reading and hand calculation. Cases B1 to B8 are its findings.
        --corner typ``, and the same in the CI run of ee2be56).
      - ``model`` prints the settling errors; rows ``dm_pm_code11`` and
        ``cm_pm_code11`` (bench ``stability_code11``, typ)
+
+Review of the built specification
+---------------------------------
+
+Once the specification was built and signed off, the landed design was read side by
+side by four reviewers, one each for the circuit, the benches and their figures, the
+drawn core and its extraction, and the logic, model and flow. They read the
+netlists, the layout and the raw files of a clean-clone CI run and ran a few short
+benches. Cases G1 to G9 are their findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - G1
+     - The sampling gates carried the 2.2 V input common mode onto vcmo every
+       period, which pulled the output common mode 66 to 68 mV above 2/3 vdd at
+       3.0 V and 51 mV below it at 3.6 V, with the references' slow time
+       constant.
+     - high
+     - ``fromb_vcmbuf`` buffers the filtered vcmo, and every gate that switches
+       against it, both cores' branches and both OTAs' CMFB capacitors, takes
+       the buffered vcms (cases V1 to W3 below).
+     - rows ``output_cm_dc``, ``output_cm_track`` (thd) and
+       ``output_cm_track_ripple`` (psr, with mismatch); ``thd`` prints
+       ``cm_drift_mv``
+   * - G2
+     - Every transient figure was read where p1 crosses half its swing, while the
+       converter's switch kicks the output.
+     - medium
+     - Each sample is read 5 ns before p1 falls through its middle, some 3 ns
+       before the edge starts at the slowest corner, in ``fromb.benchpost`` and
+       in the transfer bench.
+     - ``thd_spread_db`` and ``psr_spread_db`` over the last 40 ns; the unit
+       tests in which only the edge differs
+   * - G3
+     - ``powerup_us`` took its final value as the mean of the last 10 us of a
+       50 us record, so an 80 us, 50 mV tail read 20.5 us.
+     - medium
+     - The straight-line drift of the last 10 us, carried on to 100 us after the
+       ramp, must stay within half of each band, or the run is void. The record
+       now ends at 81 us.
+     - the unit test with the 80 us tail, which must void the figure
+   * - G4
+     - Bank join switches of 20 and 40 um and level-shifter pull-downs of 12 um
+       in one finger, and the bias's start-up pull-up at L = 20 um, lay outside
+       the kit model's range.
+     - medium
+     - Fingers of 10 um or less, the pull-up as two 10 um devices in series
+       (1.4 to 3.7 uA over the corners, as its label now says).
+     - ``tests/test_devicerange.py`` over every netlist, the extraction and the
+       benches
+   * - G5
+     - The drawn core coupled outp into the feedback plate by 8.47 fF and the
+       summing tracks into the other half by 3.78 and 3.21 fF, and loaded OTA 1's
+       outputs 4% apart.
+     - medium
+     - vss shields between columns and under the summing tracks, split gate and
+       plate spines, mirrored gate tracks. The worst coupling into a summing
+       node from another net is 0.89 fF and every p/n pair is within 1%.
+     - ``transfer`` prints each coupling and the row ``sum_coupling``
+   * - G6
+     - Two writes of ``fromb_ctrl`` inside one clk period, or while clk was
+       stopped, returned the toggle to its old parity and were both lost.
+     - medium
+     - A set-dominant pending flag and a load after two equal samples
+       (*Cutoff control*).
+     - ``logic``: close writes, writes with clk stopped, writes on the loading
+       edge
+   * - G7
+     - The model's distortion was 16 dB optimistic against the transistors.
+     - medium
+     - The model carries the C-V law over the whole swing, the OTA's input as
+       the integral of its inverse gain and the output common mode from the
+       CMFB's gate capacitors (*Real-number model*).
+     - row ``thd_model_gap``, from one run of ``thd`` at every corner
+   * - G8
+     - The code-switch stimulus fell exactly on clk edges, park-to-join was read
+       on the logic side and ``ready`` was not saved.
+     - low
+     - Stimulus 3 ns off the edges, park-to-join read on the level-shifted lines,
+       ``ready`` held low to the end of the record, and ``make logic`` runs
+       around the model.
+     - row ``codeswitch_park_to_join``; ``ready_max_v``
+   * - G9
+     - CI took 181 CPU-minutes; the clk stop behind reltol 3e-4 at 3.6 V was not
+       found; the noise floor check's documents said 2.5 where the code said 10.
+     - medium
+     - The stop came from the clock generator's inner nodes, which had no wire
+       load, so that their edges took tens of picoseconds (*Design notes*). With
+       estimated wire loads psr runs at reltol 1e-3 at every corner. The noise
+       bench prints the floor that it leaves out. Pre-rolls were cut with a start
+       at the running levels.
+     - CPU table of *Benches* from the CI run; ``probe_*_floor_uvrms``
+
+Review of the changed plan before steps 4 to 6
+----------------------------------------------
+
+The changed plan (the driven vcmo, the write flag, the budgets on the output common
+mode and the sampled output, the modes and the CPU target) was given to one fresh
+reviewer with the specification. Cases M1 to M5 are its findings, and N1 was found
+on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - A wake-up bypass of the reference low-passes counted in clk periods or
+       lasting only about 3 us leaves vcmo 0.4 to 0.6 V off.
+     - high
+     - Not built yet: power-down comes with the modes.
+     - pending
+   * - M2
+     - A 30 us wake-up cannot hold below a cutoff of about 12.5 kHz, and a ready
+       count fixed at code 00 rises too early at code 11.
+     - medium
+     - Not built yet, as M1.
+     - pending
+   * - M3
+     - The cuts and the step's additions leave CI near 170 to 220 CPU-minutes.
+     - high
+     - The start at the running levels lets f3db step at 6 us, thd read from
+       25 us and psr from 15 us, each cut read again on the same raw files
+       (*Design notes*). The power-up record grew to 81 us because without the
+       pump vcmo settles 1.3 to 1.5 times slower (V4), so the simulated time of
+       the six deck benches falls by 4% and not by a third; the fast charge of
+       the modes shortens it.
+     - bench times and simulated microseconds printed by CI; pending
+       ``ci_simulated_time``
+   * - M4
+     - With clk stopped a write left ready high over the old code.
+     - high
+     - As G6; power-down's asynchronous assertion comes with the modes.
+     - ``logic``
+   * - M5
+     - The output common mode cannot stay within 15 mV of 2/3 vdd over the psr
+       record, because the RC-filtered vcmo lags the 30 kHz ripple.
+     - medium
+     - The common mode is held against 2/3 vdd at DC and against the vcmo node
+       over every record.
+     - rows ``output_cm_dc``, ``output_cm_track``, ``output_cm_track_ripple``
+   * - N1
+     - ``make f3db`` on a fresh clone stopped because the merged extraction of
+       the drawn core was not built.
+     - medium
+     - Every simulation target and ``make test`` build the layout and its
+       merged extraction first.
+     - ``make f3db`` and ``make test`` on a fresh clone with an empty HOME
+
+Review of the sampling-bias buffer
+----------------------------------
+
+``fromb_vcmbuf``, a new block, was given to one fresh reviewer with the
+specification and the changed plan before it was built. It worked by reading and
+hand calculation with single-device operating points. Cases V1 to V4 are its
+findings. Moving both OTAs' CMFB reference onto vcms went to another fresh reviewer,
+whose findings are W1 to W3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - A block bench that only prints the kick's residue, runs without mismatch
+       and has no stated clock can pass a buffer that is too slow or too small.
+     - medium
+     - The buffer's bench drives the kick through both cores' branches from the
+       transistor clock generator and holds |vcms - vcmo| at the end of p2 at
+       2 and 4 MHz, and with ten mismatch samples at typ.
+     - rows ``vcmbuf_residue`` and ``vcmbuf_residue_mismatch``
+   * - V2
+     - With the CMFB on vcmo, a dead buffer left every filter row met.
+     - low
+     - vcms is saved in the thd and psr records. With the CMFB on vcms the
+       common-mode rows fail on it too.
+     - row ``vcms_in_filter``
+   * - V3
+     - A buffer offset moves the summing nodes by all of it, not by
+       C_in/(C_in + C_int).
+     - low
+     - The plan's text was wrong; at the measured 3 mV the integrating
+       capacitors' bias moves by 3 mV, well below any row.
+     - ``f3db`` at every corner
+   * - V4
+     - Without the pump, vcmo settles 1.34 to 1.5 times slower, so power-up to
+       10 mV takes 53 to 62 us.
+     - low
+     - The power-up record runs to 81 us after the ramp until the fast charge of
+       the modes lands.
+     - ``powerup`` at every corner
+   * - W1
+     - The buffer's tail, stated as 22 to 30 uA, was 5.1 uA at slow: vbn's diode
+       carries 7.6 to 10.4 uA, not the 33 to 45 uA of the whole beta multiplier.
+     - medium
+     - The tail is four times the diode (31 to 42 uA) and the pair 80/1 um; the
+       bench prints the tail current and vbn at every corner.
+     - ``vcmbuf`` prints ``tail_ua``, ``reference_ua`` and ``vbn_v``
+   * - W2
+     - Once the CMFB takes vcms, the buffer's error reaches the output common
+       mode one for one, beside the CMFB capacitors' own C-V term.
+     - medium
+     - The mirror was made stronger so that both halves sit at the same drain
+       voltages, which took the buffer's systematic error from 3.5 to 0.7 mV at
+       typ and from 5.9 to 0.5 mV at slow_hot; with mismatch the worst of ten
+       samples is 2.2 mV at typ. The CMFB's own offset against vbn (about 8 mV
+       at fast) is left and is the larger part of the budget.
+     - ``vcmbuf`` prints ``p1_error_mv``; rows ``output_cm_*``
+   * - W3
+     - A bench-only switch from each CMFB node to vbn sits between two of the
+       IP's blocks, which the specification forbids.
+     - medium
+     - No switch: each deck solves the operating point, sets the CMFB nodes'
+       initial condition to vbn's value by ``alterparam`` and resets. The
+       power-up deck has no start at all.
+     - ``powerup`` at every corner with no initial condition

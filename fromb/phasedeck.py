@@ -154,11 +154,13 @@ OTA_NETS = {
 # The switched branches load the references with a mean current that a frozen .op lacks,
 # so the references are tied at DC to their transient values too.
 REFERENCES = ("xdut.vcmo", "xdut.vcmi")
+# the sampling-bias buffer's nodes, hinted and compared but not tied: the buffer holds vcms itself
+BUFFER = ("xdut.vcms", "xdut.xbuf.tail", "xdut.xbuf.mirror")
 
 
 def node_list(internal):
-    """Every node that the comparison reads: the references and the OTAs' ports and inner nodes."""
-    nodes = list(REFERENCES)
+    """Every node that the comparison reads: the references, the buffer and the OTAs' ports and inner nodes."""
+    nodes = list(REFERENCES) + list(BUFFER)
     for ota, nets in OTA_NETS.items():
         nodes += list(nets.values())
         nodes += [f"xdut.{ota}.{node}" for node in internal]
@@ -188,8 +190,8 @@ vinp inp0 0 2.2
 vinn inn0 0 2.2
 rinp inp0 inp 500
 rinn inn0 inn 500
-xinwirep inp 0 cparasitic c=100f
-xinwiren inn 0 cparasitic c=100f
+xinwirep inp 0 cparasitic c=0.5p
+xinwiren inn 0 cparasitic c=0.5p
 
 xdut vdd vdd_dig 0 clk inp inn outp outn {banks} fromb_biquad_probe
 {load}

@@ -8,11 +8,16 @@ wall time from the deck's writing to the last file it wrote stands for its CPU t
 import argparse
 from collections import defaultdict
 from pathlib import Path
+import re
 import sys
+
+FILTER = re.compile(r"^x\S*\s.*\sfromb_biquad(_probe)?(\s|$)", re.I | re.M)
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 def run_times(spec):
-    """{bench: [seconds of each run]} for every run folder under spec/BENCH/."""
+    """{bench: [(seconds of each run, simulated seconds of the filter)]} for every run folder under spec/BENCH/."""
     times = defaultdict(list)
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
@@ -20,10 +25,28 @@ def run_times(spec):
             if not files:
                 raise SystemExit(f"{run} holds no file")
             stamps = [path.stat().st_mtime for path in files]
-            times[bench.name].append(max(stamps) - min(stamps))
+            times[bench.name].append((max(stamps) - min(stamps), filter_time(run)))
     if not times:
         raise SystemExit(f"{spec} holds no bench run")
     return times
+
+
+def seconds(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([munp]?)s?", text.strip().lower())
+    if not match:
+        raise SystemExit(f"transient stop {text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def filter_time(run):
+    """Simulated seconds of the whole filter in a run folder: the stop of every transient in a deck that
+    instantiates the filter."""
+    total = 0.0
+    for deck in sorted(run.glob("*.sp")):
+        text = deck.read_text(errors="replace")
+        if FILTER.search(text):
+            total += sum(seconds(stop) for _, stop in TRAN.findall(text))
+    return total
 
 
 def main(argv=None):
@@ -31,14 +54,17 @@ def main(argv=None):
     parser.add_argument("spec", nargs="+", type=Path, help="spec folders of signoff runs")
     args = parser.parse_args(argv)
 
-    total = 0.0
-    print(f"{'bench':24} {'runs':>5} {'least s':>9} {'most s':>9} {'sum min':>9}")
+    total = simulated = 0.0
+    print(f"{'bench':24} {'runs':>5} {'least s':>9} {'most s':>9} {'sum min':>9} {'filter us':>10}")
     for spec in args.spec:
-        for bench, seconds in run_times(spec).items():
-            total += sum(seconds)
-            print(f"{spec.parent.name + '/' + bench:24} {len(seconds):5d} {min(seconds):9.0f} {max(seconds):9.0f} "
-                  f"{sum(seconds) / 60:9.1f}")
-    print(f"bench runs in all: {total / 60:.1f} min")
+        for bench, runs in run_times(spec).items():
+            wall = [run[0] for run in runs]
+            filter_us = sum(run[1] for run in runs) * 1e6
+            total += sum(wall)
+            simulated += filter_us
+            print(f"{spec.parent.name + '/' + bench:24} {len(runs):5d} {min(wall):9.0f} {max(wall):9.0f} "
+                  f"{sum(wall) / 60:9.1f} {filter_us:10.1f}")
+    print(f"bench runs in all: {total / 60:.1f} min, {simulated:.1f} us of the whole filter")
     return 0
 
 

@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 900 -160 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {n cascode: five units} 920 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M10
 l=3u
-w=300u
-ng=30
+w=320u
+ng=32
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -133,11 +133,11 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l37 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l38 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {sink: ten units, 900 um2, its vt mismatch reaches the input at 1.9} 40 -60 0 0 0.2 0.2 {}
+T {sink: ten units and 7% for its lower drain voltage, 960 um2} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 0 0 0 {name=M11
 l=3u
-w=300u
-ng=30
+w=320u
+ng=32
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l41 sig_type=std_logic lab=foldp}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l42 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {sink: ten units, 900 um2, its vt mismatch reaches the input at 1.9} 920 -60 0 0 0.2 0.2 {}
+T {sink: ten units and 7% for its lower drain voltage, 960 um2} 920 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -320 0 0 {name=M12
 l=4.5u
 w=27u

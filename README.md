@@ -12,6 +12,7 @@ which cancels the gate capacitors' second harmonic.
               vdd
                |
            fromb_ref ---- vcmo (2/3 vdd), vcmi (0.152 vdd), rppd ladder with rppd + MOS-gate low-passes
+           fromb_vcmbuf - vcms, vcmo buffered for every gate that switches against it
            fromb_bias --- vbp vbpc vbnc vbn, beta multiplier on rppd with start-up
 
   inp/inn --> fromb_int1_core --> fromb_ota --> fromb_int2_core --> fromb_ota --> outp/outn
@@ -49,15 +50,21 @@ Codes 01, 10 and 11 of `fc_sel` join the banks and move it to 50.22, 33.58 and
 25.23 kHz with Q held near 0.70. *Fromb datasheet* gives the pins, the codes and
 the results at every corner.
 The output is valid at the end of p1, when integrator 2 holds, and the converter
-samples it as p1 falls.
+samples it as p1 falls. The benches read it 5 ns before p1 falls through its middle.
+
+The sampling gates carry the 2.2 V input common mode every period. They switch
+against vcms, a buffered copy of the filtered vcmo, so that this charge does not
+pump the low-pass, and both OTAs' CMFB take vcms as their reference. The output
+common mode then sits within 15 mV of 2/3 vdd at every corner.
 
 | cell | kind | function |
 |---|---|---|
 | `fromb_capunit` | xschem | one unit gate capacitor, for the C-V bench |
 | `fromb_ota` | xschem | pMOS-input folded cascode with switched-capacitor CMFB on MOS-gate capacitors |
-| `fromb_int1_core` | xschem, drawn | sampling and integrating gate capacitors with their switches, common-centroid in `layout/fromb_int1_core.tcl` |
+| `fromb_int1_core` | xschem, drawn | sampling and integrating gate capacitors with their switches, common-centroid in `layout/fromb_int1_core.tcl`, with its LEF abstract |
 | `fromb_int2_core` | xschem | the same for integrator 2 |
 | `fromb_ref` | xschem | rppd ladder and the two RC low-passes for vcmo and vcmi |
+| `fromb_vcmbuf` | xschem | nMOS-input follower of vcmo that drives vcms, the level that both cores' sampling and feedback gates and both OTAs' CMFB capacitors switch against |
 | `fromb_bias` | xschem | beta multiplier with start-up and replica cascode bias |
 | `fromb_clkgen` | xschem | ratioed level shifter, NOR non-overlap latch, delayed phases and line drivers |
 | `fromb_bank1`, `fromb_bank2` | xschem | cutoff banks of integrators 1 and 2 (31 and 62, 15 and 30 units a side), joined or parked on the ladder's unfiltered taps |
