@@ -1,4 +1,4 @@
-fromb_bias start-up with both amplifiers as its load
+fromb_bias start-up with both amplifiers and the common-mode buffer as its load
 
 .param ramp_us=1
 .param tstop={ramp_us*1u + 40u}
@@ -12,9 +12,13 @@ vcmi vcmi 0 0.5
 * bias under test
 xbias vdd_bias 0 vbp vbpc vbnc vbn fromb_bias
 
+* the common-mode buffer, whose tail is the third load on vbn, drives the
+* amplifiers' common-mode reference as in the filter
+xbuf vdd 0 vcmo vcms vbn fromb_vcmbuf
+
 * two amplifiers, clocks held in phase 1
-x1 vdd 0 vcmi vcmi out1p out1n vbp vbpc vbnc vbn vcmo vdd 0 0 vdd fromb_ota
-x2 vdd 0 vcmi vcmi out2p out2n vbp vbpc vbnc vbn vcmo vdd 0 0 vdd fromb_ota
+x1 vdd 0 vcmi vcmi out1p out1n vbp vbpc vbnc vbn vcms vdd 0 0 vdd fromb_ota
+x2 vdd 0 vcmi vcmi out2p out2n vbp vbpc vbnc vbn vcms vdd 0 0 vdd fromb_ota
 
 * output loads, 12 unit gates a side
 xc1p 0 out1p 0 0 sg13_hv_nmos w=54u l=4.5u ng=12
@@ -24,7 +28,11 @@ xc2n 0 out2n 0 0 sg13_hv_nmos w=54u l=4.5u ng=12
 
 vramp ramp_end 0 {ramp_us*1u}
 vstop stop 0 {tstop}
-.tran 10n {tstop} 0 100n
+* the bias's start is regenerative once the pull-up conducts, near 1.2 V; the
+* step stays under a hundredth of the ramp so that the supply ramp is followed
+* in at least 100 steps (a 100 ns step across the 1 us ramp stops with
+* "timestep too small" at vbn)
+.tran 10n {tstop} 0 {min(100n, ramp_us*10n)}
 
 .control
 set noaskquit

@@ -54,6 +54,22 @@ Swing search misled by a rising gain
    peak" landed at 0.25 V. The reference is now the running peak from the
    common mode outward.
 
+Start-up run stopped at vbn on the 1 us ramp
+   The start-up bench stopped with "timestep too small" at node vbn on the 1 us
+   supply ramp: with the single 20 um pull-up at 0.86 us at ff with wcs passives
+   and 3.6 V among the crossings, and with the pull-up as two 10 um halves in
+   series at 0.36 us at typ and fast in the CI run of commit 9814ba9. The
+   operating point at the end state releases cleanly, and 2 fF on each inner
+   node of the bias did not help. The waveforms up to the stop show the cause: the simulator crossed
+   the ramp in steps of 30 to 100 ns, and the pull-up starts conducting near
+   1.1 V of supply, where the kick node rises 0.3 V within one such step and the
+   beta multiplier regenerates. With the largest step a hundredth of the ramp
+   (10 ns for the 1 us ramp, 100 ns as before for the 1 ms one) every corner
+   runs through: settled 0.45 to 0.48 us after the ramp, 32.8 to 45.1 uA
+   (``signoff sim`` of the startup bench at typ, slow and fast). The bench now
+   also carries the common-mode buffer, whose tail is the third gate load on
+   vbn in the filter, and the amplifiers take their reference from its output.
+
 Clock generator
 ---------------
 

@@ -134,7 +134,30 @@ def main():
     for name, value in found.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print(table(found, arguments.corner))
+    # the figures that the sign-off's rows read, as name = value
+    for name in ("cv_a1_ratio_min", "cv_a1_ratio_max"):
+        print(f"{name} = {found[name]:.6g}")
+
+
+def table(found, corner):
+    """One row for each bias and temperature: the overdrive, the first-order coefficient fitted beside
+    (13b), and HD2 and HD3 fitted beside predicted for the AMPLITUDE tone."""
+    lines = [f"C-V of {CELL} at {corner}: gate against source and drain at {PLATE} V, fit over +-{HALF_WINDOW} V "
+             f"about each bias VR, harmonics for a {AMPLITUDE} V peak tone",
+             f"{'temp C':>7} {'VR V':>6} {'VR-VT V':>8} {'C0 fF':>7} {'a1 fit /V':>10} {'2phi_t/(VR-VT)^2':>17} "
+             f"{'HD2 fit dBc':>12} {'HD2 pred':>9} {'HD3 fit dBc':>12} {'HD3 pred':>9}"]
+    for suffix, temperature in TEMPERATURES.items():
+        vt = found[f"cv_vt_{suffix}"]
+        for bias in BIASES:
+            name = f"{label(bias)}_{suffix}"
+            lines.append(f"{temperature:7.0f} {bias:6.2f} {bias - vt:8.3f} {found[f'cv_c0_ff_{name}']:7.2f} "
+                         f"{found[f'cv_a1_{name}']:10.4f} {found[f'cv_pred_a1_{name}']:17.4f} "
+                         f"{found[f'cv_hd2_fit_dbc_{name}']:12.1f} {found[f'cv_hd2_pred_dbc_{name}']:9.1f} "
+                         f"{found[f'cv_hd3_fit_dbc_{name}']:12.1f} {found[f'cv_hd3_pred_dbc_{name}']:9.1f}")
+    lines.append(f"fitted a1 over 2 phi_t/(VR-VT)^2, sign included: {found['cv_a1_ratio_min']:.3f} to "
+                 f"{found['cv_a1_ratio_max']:.3f}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

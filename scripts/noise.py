@@ -129,6 +129,10 @@ def main():
     for name, value in result.figures().items():
         lines.append(f"{name} = {value:.2f}")
     lines.append(f"noise_temperature_c = {temperature:g}")
+    terms = ", ".join(f"{name} {value:.1f}" for name, value in result.terms_uvrms.items())
+    lines.append(f"Output noise {result.band_hz[0]:g} Hz to {result.band_hz[1] / 1e3:g} kHz at {temperature:g} C: "
+                 f"{result.total_uvrms:.1f} uVrms differential, an {result.label}, from each source probed in its "
+                 f"hold phase; terms in uVrms: {terms}")
     print("\n".join(lines))
     return 0
 

@@ -127,6 +127,10 @@ def main():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+    model_thd = figures.get("model_thd_1vpp_dbc", figures.get("model_thd_dbc"))
+    print(f"THD {figures['thd_dbc']:.1f} dBc (HD2 {figures['hd2_dbc']:.1f}, HD3 {figures['hd3_dbc']:.1f}) at "
+          f"{figures['fundamental_vpp']:.3f} Vpp differential out, read from the held sample; "
+          f"{figures['thd_spread_db']:.2f} dB spread over the 40 ns before it; model {model_thd:.1f} dBc")
     return 0
 
 

@@ -216,3 +216,19 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=vbpc}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vbnc}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vbn}
+C {sg13g2_pr/cap_cpara.sym} 840 240 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 840 210 0 0 {name=l67 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 840 270 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 240 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 210 0 0 {name=l69 sig_type=std_logic lab=pullup}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1160 240 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 210 0 0 {name=l71 sig_type=std_logic lab=degen}
+C {devices/lab_pin.sym} 1160 270 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1320 240 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1320 210 0 0 {name=l73 sig_type=std_logic lab=nrep}
+C {devices/lab_pin.sym} 1320 270 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1480 240 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1480 210 0 0 {name=l75 sig_type=std_logic lab=prep}
+C {devices/lab_pin.sym} 1480 270 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {inner wire loads} 880 180 0 0 0.2 0.2 {}
