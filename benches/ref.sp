@@ -1,4 +1,4 @@
-fromb_ref testbench: ratios, filter poles, supply ripple, power-up and switched load
+fromb_ref testbench: ratios, filter poles, supply ripple, power-up and the filter's loads
 
 .param tload = 120u
 
@@ -17,9 +17,14 @@ xbank2 vdd 0 bankout bankout banksum banksum tapg taps 0 vdd 0 vdd vdd 0 vdd 0 f
 iprobe_o 0 vcmo dc 0 ac 0
 iprobe_i 0 vcmi dc 0 ac 0
 
-* switched load: 5 pF of gate on each node, swapped at 2 MHz against a node 50 mV lower
-vfar_o faro 0 {vdd*22/33 - 0.05}
-vfar_i fari 0 {vdd*5/33 - 0.05}
+* vcmo's load in the filter: the common-mode buffer's input, with its bias
+xbias vdd 0 vbp vbpc vbnc vbn fromb_bias
+xbuf vdd 0 vcmo vcms vbn fromb_vcmbuf
+
+* switched load on vcmi: 5 pF of sampling-capacitor plates, gates on vcms, swapped at
+* 2 MHz against the summing nodes' level vcmi - C1/(C1+C2) (2.2 V - vcmo), with the
+* ratio near one half (0.35 V at 3.0 V, 0.65 V at 3.6 V)
+vfar_i fari 0 {vdd*5/33 - 0.5*(2.2 - vdd*22/33)}
 vpha pha_s 0 pulse(0 {vdd} {tload} 1n 1n 240n 500n)
 vphab phab_s 0 pulse({vdd} 0 {tload} 1n 1n 240n 500n)
 vphb phb_s 0 pulse({vdd} 0 {tload - 10n} 1n 1n 260n 500n)
@@ -29,17 +34,11 @@ rphab phab_s phab 100
 rphb phb_s phb 100
 rphbb phbb_s phbb 100
 
-xsao vcmo pha loado 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xsaop vcmo phab loado vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xsbo faro phb loado 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xsbop faro phbb loado vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xcload_o 0 loado 0 0 sg13_hv_nmos w=110u l=10u ng=11
-
 xsai vcmi pha loadi 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsaip vcmi phab loadi vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xsbi fari phb loadi 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsbip fari phbb loadi vdd sg13_hv_pmos w=4u l=0.4u ng=1
-xcload_i loadi vcmo loadi 0 sg13_hv_nmos w=110u l=10u ng=11
+xcload_i loadi vcms loadi 0 sg13_hv_nmos w=110u l=10u ng=11
 
 .control
 save vdd vcmo vcmi vsup#branch

@@ -54,7 +54,7 @@ units merged into one kit device (``make extract``).
        over the last 40 ns before the sampling instant), the extremes of V1
        and of the output, ``cm_ripple_mv`` (the output common mode at twice the
        tone), ``model_thd_1vpp_dbc``, ``model_cm_ripple_mv``,
-       ``thd_model_gap_db`` (row ``thd_model_gap``, 6 dB) and the fits behind
+       ``thd_model_gap_db`` (row ``thd_model_gap``, 3 dB) and the fits behind
        the model, and the output common mode: ``cm_dc_mv`` (its mean against
        2/3 vdd), ``cm_track_mv`` (its greatest distance from the vcmo node),
        ``cm_drift_mv`` and ``vcms_error_mv`` (vcms against vcmo)
@@ -136,11 +136,14 @@ units merged into one kit device (``make extract``).
      - 15 us, 25 us
    * - ``ota``, ``ref``, ``clkgen``
      - block benches of ``fromb_ota`` with ``fromb_bias``, ``fromb_ref`` and
-       ``fromb_clkgen``
+       ``fromb_clkgen``; ``ref`` loads vcmo with the common-mode buffer and,
+       from 120 us on, vcmi with 5 pF of plates switched at 2 MHz against the
+       summing nodes' level (0.35 V at 3.0 V, 0.65 V at 3.6 V)
      - gain, bandwidth, margins, gain against output level and
        ``swing_6db_v``, the top sources' and sinks' margins above saturation,
-       levels, poles, non-overlap, lag, edges and ``excursion_mv`` (the worst
-       node of the generator beyond a rail)
+       levels, poles, settling, the shift and ripple under the load,
+       non-overlap, lag, edges and ``excursion_mv`` (the worst node of the
+       generator beyond a rail)
      -
    * - ``lvlshift``
      - one ``fromb_lvlshift`` driven through 1 kohm, loaded by 0.47 pF of hv gate

@@ -381,6 +381,21 @@ Pre-rolls after the start
    f3db record holds within 14 uV from 0.75 us on, against 100 uV allowed, so the
    step moved from 15 to 6 us.
 
+Reference bench loads after the buffer
+   The ref bench still loaded vcmo with 5 pF of gates switched against a node
+   50 mV below it, and hung the vcmi load's gates on vcmo, which read a
+   -41.8 mV shift of vcmo at typ and made vcmo settle in 75.7 us. In the filter
+   vcmo now drives only the buffer's input, and every switched gate sits on
+   vcms. The bench now loads vcmo with the buffer and its bias, and switches
+   its 5 pF of plates between vcmi and the summing nodes' level, vcmi less
+   about half of 2.2 V - vcmo. With the real gap vcmi moves -50.3 mV at slow
+   (3.0 V, 100 mV gap) and not at all at typ, where the gap vanishes, while
+   vcmo moves -5.2 mV through the vcmi filter capacitor that hangs from it;
+   ``ref_settle`` reads 60.8 us at typ and 61.7 us at slow (``signoff sim``
+   of the ref bench). The filter's own benches carry whatever shift the
+   cores' real plates cause, since they simulate ``fromb_ref`` with both cores
+   on transistors.
+
 Power-up slower without the pump
    The pump's charge had acted as a second resistor on vcmo. Without it the
    output common mode reaches 10 mV of final 45.8 to 48.8 us after the ramp, so

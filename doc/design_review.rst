@@ -615,7 +615,10 @@ on a fresh clone.
      - medium
      - Every simulation target and ``make test`` build the layout and its
        merged extraction first.
-     - ``make f3db`` and ``make test`` on a fresh clone with an empty HOME
+     - ``tests/test_make_targets.py``, in CI: ``make -n -B`` of every daily
+       target must netlist the cells that it reads and write the merged
+       extraction, and a Makefile with the prerequisite dropped fails the same
+       check; ``make f3db`` and ``make test`` on a fresh clone with an empty HOME
 
 Review of the sampling-bias buffer
 ----------------------------------

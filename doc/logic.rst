@@ -441,7 +441,7 @@ the run fails otherwise.
    * - ``park_to_join_ns``
      - 499.23
      - least gap over both banks (bank 0 499.23 ns, bank 1 499.39 ns); the row
-       ``codeswitch_park_to_join`` asks for 125 ns or more, a quarter of a clk
+       ``codeswitch_park_to_join`` asks for 400 ns or more of the 500 ns clk
        period
    * - ``join_us``
      - 6.004
