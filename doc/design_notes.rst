@@ -343,6 +343,15 @@ Input pins too light
    the clk pin's 1 pF. The source's 500 ohm charges it in a quarter of a
    nanosecond, so the sampled input is not moved.
 
+Step run stopped at inp at fast
+   With 2 fF of wire load on the bias's inner nodes, the f3db deck at fast
+   stopped with "timestep too small" at inp at 30.5 us in the clean-clone CI run
+   of commit 37e638f, and so did the same deck inside the model bench. The same
+   run folder ran through with abstol 1e-11 (100.439 kHz) and also with the
+   five loads taken out (100.442 kHz), so the stop is the simulator's and not
+   the bias's. The f3db deck now runs with abstol 1e-11, as psr does; at typ it
+   reads 100.187 kHz against 100.189 kHz before (``signoff sim`` of f3db).
+
 Output common mode 7 to 13 mV high
    Once vcms followed vcmo within a millivolt, the output common mode sat 7 mV
    above vcmo at typ and 11 to 13 mV at fast, and the psr record's 30 kHz
