@@ -246,111 +246,5 @@ a clean clone of commit f3e7b28, whose code changes left every deck as it was, 2
 minutes and 173.0 CPU-minutes: the same work varies by up to 11% from run to run on
 this machine, and the CPU budget's margin is 4 to 13%.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Least, s
-     - Most, s
-     - Sum, min
-   * - ``fromb/clkgen``
-     - 4
-     - 17
-     - 22
-     - 1.2
-   * - ``fromb/codeswitch``
-     - 1
-     - 346
-     - 346
-     - 5.8
-   * - ``fromb/cv``
-     - 4
-     - 1
-     - 1
-     - 0.1
-   * - ``fromb/f3db``
-     - 4
-     - 165
-     - 201
-     - 12.2
-   * - ``fromb/flow``
-     - 1
-     - 51
-     - 51
-     - 0.8
-   * - ``fromb/logic``
-     - 1
-     - 24
-     - 24
-     - 0.4
-   * - ``fromb/lvlshift``
-     - 4
-     - 2
-     - 2
-     - 0.1
-   * - ``fromb/model``
-     - 4
-     - 170
-     - 213
-     - 12.9
-   * - ``fromb/noise``
-     - 4
-     - 47
-     - 62
-     - 3.6
-   * - ``fromb/offset``
-     - 10
-     - 48
-     - 56
-     - 8.6
-   * - ``fromb/ota``
-     - 4
-     - 12
-     - 22
-     - 1.0
-   * - ``fromb/power``
-     - 1
-     - 137
-     - 137
-     - 2.3
-   * - ``fromb/powerup``
-     - 4
-     - 213
-     - 245
-     - 15.2
-   * - ``fromb/psr``
-     - 12
-     - 213
-     - 418
-     - 55.2
-   * - ``fromb/ref``
-     - 4
-     - 19
-     - 25
-     - 1.5
-   * - ``fromb/stability``
-     - 4
-     - 50
-     - 69
-     - 4.0
-   * - ``fromb/stability_code11``
-     - 1
-     - 60
-     - 60
-     - 1.0
-   * - ``fromb/startup``
-     - 8
-     - 1
-     - 9
-     - 0.6
-   * - ``fromb/thd``
-     - 4
-     - 262
-     - 316
-     - 19.6
-   * - ``fromb_int1_core/transfer``
-     - 4
-     - 43
-     - 52
-     - 3.1
+.. bench times: written by scripts/bench_times.py --rst, do not edit
+.. end of bench times

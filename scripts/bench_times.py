@@ -49,22 +49,54 @@ def filter_time(run):
     return total
 
 
+BEGIN = ".. bench times: written by scripts/bench_times.py --rst, do not edit"
+END = ".. end of bench times"
+
+
+def table(specs):
+    """[(bench, runs, least s, most s, sum min, filter us)] over the spec folders."""
+    rows = []
+    for spec in specs:
+        for bench, runs in run_times(spec).items():
+            wall = [run[0] for run in runs]
+            rows.append((spec.parent.name + "/" + bench, len(runs), min(wall), max(wall), sum(wall) / 60,
+                         sum(run[1] for run in runs) * 1e6))
+    return rows
+
+
+def rst(rows):
+    lines = [BEGIN, "", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Runs", "     - Least, s",
+             "     - Most, s", "     - Sum, min", "     - Filter, us"]
+    for bench, count, least, most, minutes, filter_us in rows:
+        lines += [f"   * - ``{bench}``", f"     - {count}", f"     - {least:.0f}", f"     - {most:.0f}",
+                  f"     - {minutes:.1f}", f"     - {filter_us:.1f}"]
+    lines += ["   * - all", "     - " + str(sum(row[1] for row in rows)), "     -", "     -",
+              f"     - {sum(row[4] for row in rows):.1f}", f"     - {sum(row[5] for row in rows):.1f}", "", END]
+    return "\n".join(lines)
+
+
+def write_rst(path, rows):
+    text = path.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{path} has no bench-times markers")
+    head, rest = text.split(BEGIN, 1)
+    path.write_text(head + rst(rows) + rest.split(END, 1)[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spec", nargs="+", type=Path, help="spec folders of signoff runs")
+    parser.add_argument("--rst", type=Path, help="also write the table between the markers of this document")
     args = parser.parse_args(argv)
 
-    total = simulated = 0.0
+    rows = table(args.spec)
     print(f"{'bench':24} {'runs':>5} {'least s':>9} {'most s':>9} {'sum min':>9} {'filter us':>10}")
-    for spec in args.spec:
-        for bench, runs in run_times(spec).items():
-            wall = [run[0] for run in runs]
-            filter_us = sum(run[1] for run in runs) * 1e6
-            total += sum(wall)
-            simulated += filter_us
-            print(f"{spec.parent.name + '/' + bench:24} {len(runs):5d} {min(wall):9.0f} {max(wall):9.0f} "
-                  f"{sum(wall) / 60:9.1f} {filter_us:10.1f}")
-    print(f"bench runs in all: {total / 60:.1f} min, {simulated:.1f} us of the whole filter")
+    for bench, count, least, most, minutes, filter_us in rows:
+        print(f"{bench:24} {count:5d} {least:9.0f} {most:9.0f} {minutes:9.1f} {filter_us:10.1f}")
+    print(f"bench runs in all: {sum(row[4] for row in rows):.1f} min, "
+          f"{sum(row[5] for row in rows):.1f} us of the whole filter")
+    if args.rst:
+        write_rst(args.rst, rows)
     return 0
 
 

@@ -22,3 +22,25 @@ def test_a_stop_that_is_not_a_number_fails(tmp_path):
     (tmp_path / "run.sp").write_text(FILTER_DECK.replace("tran 10n 33u", "tran 10n $&tend"))
     with pytest.raises(SystemExit):
         bench_times.filter_time(tmp_path)
+
+
+def test_rst_table_replaces_only_its_section(tmp_path):
+    run = tmp_path / "build/signoff/fromb/spec/f3db/typ"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text(FILTER_DECK)
+    document = tmp_path / "benches.rst"
+    document.write_text(f"Head\n\n{bench_times.BEGIN}\nold\n{bench_times.END}\n\nTail\n")
+    bench_times.main([str(tmp_path / "build/signoff/fromb/spec"), "--rst", str(document)])
+    text = document.read_text()
+    assert text.startswith("Head\n\n") and text.endswith("\n\nTail\n")
+    assert "old" not in text and "``fromb/f3db``" in text and "     - 33.0" in text
+
+
+def test_rst_needs_its_markers(tmp_path):
+    run = tmp_path / "spec/f3db/typ"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text(FILTER_DECK)
+    document = tmp_path / "benches.rst"
+    document.write_text("no markers\n")
+    with pytest.raises(SystemExit):
+        bench_times.main([str(tmp_path / "spec"), "--rst", str(document)])
