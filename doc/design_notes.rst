@@ -572,3 +572,100 @@ Common-mode staircase read from the operating point
    read from the settled state. The staircase now starts 2.26 us into its
    transient.
 
+Common-mode law from a sine on the OTA bench (not kept)
+   The model's common mode at twice the tone read 0.504 mV at fast where the
+   transistors' read 0.674 (commit 75d0772, ``signoff sim signoff/fromb.toml thd
+   --corner fast``). Held samples of that run's filter follow a law 1.3 times as
+   steep as the OTA bench's static staircase, and a 25 kHz sine of charge into
+   the bench's summing nodes, read 5 ns before p1 falls, came closer to it. With
+   the law fitted to that sine (commit 3c2a74c, ``signoff sim signoff/fromb.toml
+   thd --corner fast`` and ``--corner typ``) the model read as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - THD, transistors, dBc
+        - THD, model, dBc
+        - Gap, dB
+        - Ripple, transistors, mV
+        - Ripple, model, mV
+      * - fast
+        - -80.56
+        - -84.60
+        - 4.04
+        - 0.674
+        - 0.621
+      * - typ
+        - -84.77
+        - -85.73
+        - 0.96
+        - 1.362
+        - 1.180
+
+   The sine raised the model's ripple at fast and left it where it was at typ, so
+   the output's motion on the OTA bench was not the cause, and the fit was not
+   kept.
+
+Common-mode law from integrator 2 in its own setting (not kept)
+   The common-mode loop settles with a time constant of some 145 ns at fast (the
+   thd deck of commit 75d0772 run by hand with the CMFB nodes saved), so the held
+   sample at the end of p1 still carries part of the 8 to 13 mV kicks that each
+   phase edge gives the output common mode, from the switched loads on the output
+   and the CMFB's refresh capacitors. The OTA bench has neither those loads nor
+   the clock generator and sampling-bias buffer, and its law misses what the
+   filter's setting adds. ``benches/cmfb_fit.sp`` now runs integrator 2 with its
+   OTA, core, parked banks and the converter's load, integrator 1's core as the
+   load on its outputs, and the filter's reference, bias, clock generator and
+   buffer, with integrator 1's outputs driven by a 25 kHz sine, and the law is
+   fitted to its held samples. Which element of the setting steepens the law was
+   not separated: 14 units of switched load alone on the OTA bench's outputs,
+   with its ideal clocks, lowered the ripple at fast to 0.533 mV (hand run of
+   ``benches/ota_fit.sp`` of commit 3c2a74c with the loads added, at fast). With
+   the new law (commit c5599f0, ``signoff sim signoff/fromb.toml thd --corner
+   fast``, ``typ``, ``slow`` and ``slow_hot``) the model read as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - THD, transistors, dBc
+        - THD, model, dBc
+        - Gap, dB
+        - Ripple, transistors, mV
+        - Ripple, model, mV
+      * - fast
+        - -80.56
+        - -84.66
+        - 4.09
+        - 0.674
+        - 0.634
+      * - typ
+        - -84.77
+        - -84.81
+        - 0.04
+        - 1.362
+        - 1.328
+      * - slow
+        - -68.10
+        - -68.20
+        - 0.10
+        - 5.430
+        - 5.391
+      * - slow_hot
+        - -70.10
+        - -70.54
+        - 0.44
+        - 3.127
+        - 3.013
+
+   The model's ripple then lay within 1% of the transistors' at slow, 3% at typ,
+   4% at slow_hot and 6% at fast. At fast the larger ripple cancels more of the
+   capacitors' own third harmonic, and the gap grew from 3.72 dB (commit 75d0772,
+   the same command) to 4.09 dB, so the row stays open either way. The deck costs
+   some 175 s of CPU at typ in every run of thd and model, which share the fit,
+   about 25 CPU-minutes over CI's eight runs, where CI stood at 26.5 minutes of
+   its 30 on 8 cores. The law therefore stays the OTA bench's staircase, and the
+   deck and its fit stand at commit c5599f0 (branch ``step4-model-gap``), off the
+   main line. Against that model the fast corner lacks a third harmonic of
+   -88 dBc at 114 degrees (*Real-number model* in the model document).

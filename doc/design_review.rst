@@ -537,7 +537,9 @@ benches. Cases G1 to G9 are their findings.
      - The model carries the C-V law over the whole swing, the OTA's input as
        the integral of its inverse gain and the output common mode from the
        CMFB's gate capacitors (*Real-number model*).
-     - row ``thd_model_gap``, from one run of ``thd`` at every corner
+     - row ``thd_model_gap`` (3 dB), from one run of ``thd`` at every corner:
+       met at typ, slow and slow_hot, open at fast (3.7 dB) in
+       ``signoff/pending``
    * - G8
      - The code-switch stimulus fell exactly on clk edges, park-to-join was read
        on the logic side and ``ready`` was not saved.

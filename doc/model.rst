@@ -181,7 +181,19 @@ charge injection and resistance are not modelled: bottom-plate sampling leaves
 their charge independent of the signal to first order, the slow-clock run shows
 no settling term, and the model lies within 1 dB of the transistors at typ, slow
 and slow_hot without them. At fast it reads 3.6 to 3.9 dB better than the
-transistors, and that remainder was not traced.
+transistors, against the 3 dB of the row ``thd_model_gap``, which stays open at
+that corner. The model's common mode at twice the tone reads 11 to 25% below the
+transistors' (25% at fast), because the common-mode loop does not settle within
+a phase and the held sample still carries part of each edge's kick, which the
+OTA bench's staircase does not see. A law fitted to integrator 2 run in the
+filter's own setting brought that ripple within 6% at every corner and the gap
+to 0.04 to 0.44 dB at typ, slow and slow_hot, but widened it to 4.1 dB at fast,
+and was not kept (*Design notes*, *Real-number model*). Against that model the
+transistors' third harmonic at fast lies at 134 degrees and the model's at 147,
+each against three times the fundamental's phase, and the difference is a
+component of -88 dBc at 114 degrees that the model lacks, 41 degrees from the
+capacitors' own term and 109 degrees from the common-mode term. It was not
+traced.
 
 Cutoff banks
 ------------
@@ -384,9 +396,11 @@ side at 3.0 V, so 2 Vpp clips there, and the THD figure of that corner is not a
 row.
 
 The model leaves out the switches' resistance and charge injection, slewing,
-the OTA's transconductance nonlinearity and noise. Its THD at 1 Vpp (-95.5 dBc
-at typ) is therefore far below the transistors' (-79.5 dBc), and only the
-capacitors' and the OTA gain's share of the distortion is modelled.
+the OTA's transconductance nonlinearity, the common-mode loop's settling within
+a phase and noise. Its THD at 1 Vpp lies within 1 dB of the transistors' at typ,
+slow and slow_hot and some 3.7 dB below them at fast (the thd bench), and
+``make sweep`` prints that list with every run while the row ``thd_model_gap``
+stays open.
 
 Output limit row and its fault
 ------------------------------

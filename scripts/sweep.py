@@ -98,6 +98,9 @@ def main():
     write_csv(out / "fit.csv", fits)
     plot(out / "thd.png", rows, arguments.corner)
     print(f"wrote {out / 'thd.csv'}, {out / 'fit.csv'} and {out / 'thd.png'}")
+    print("the model leaves out the switches' resistance and charge injection, slewing, the OTA's "
+          "transconductance nonlinearity and the common-mode loop's settling within a phase; its THD at 1 Vpp "
+          "lies some 3.7 dB below the transistors' at fast (row thd_model_gap, 3 dB, open)")
     return 0
 
 
