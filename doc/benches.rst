@@ -233,18 +233,162 @@ build 18.7 s, each measured alone).
 deck's writing to the last file written), which for the model bench is its wall time,
 not its CPU time, and ``.ci/run`` prints that table and the CPU time of the whole run.
 
-The figures below are from the CI run on a clean clone of commit ee2be56, whose
+The figures below are from the CI run on a clean clone of commit 5b413d7, whose
 benches and sources are the ones described here (``bash .ci/run`` with an empty HOME
-on the 8-core machine): 24.8 minutes on 8 cores and 156.1 CPU-minutes in all (user
-and system time of everything that CI ran), against CI's budget of 30 minutes and
-180 CPU-minutes; the bench runs' times add up to 149.4 minutes. f3db at typ took
-174 s in this run, and 168 s in a ``signoff sim`` run beside three others. The drawn
-core's configuration ran beside the filter's planted faults. A second CI run, on a
-clean clone of commit ad10aed, which changed only documents, took 26.2 minutes and
-169.1 CPU-minutes (bench runs 163.0 minutes, psr 61.5 against 55.2), and a third, on
-a clean clone of commit f3e7b28, whose code changes left every deck as it was, 27.4
-minutes and 173.0 CPU-minutes: the same work varies by up to 11% from run to run on
-this machine, and the CPU budget's margin is 4 to 13%.
+on this 8-core machine, nothing else running): 25.7 minutes on 8 cores and 175.1
+CPU-minutes in all (173.6 user and 1.5 system, of everything that CI ran), against
+CI's 30 minutes; the bench runs' times add up to 168.0 minutes. The Filter column is
+the simulated time of the whole filter, each run's transient stop times its runs,
+which does not change with the machine: 1798 us in all, of which the six deck
+benches (psr, thd, powerup, f3db, offset and power) take 1456 us against 1519 us at
+the built specification, and the command benches (code switch, model, noise and
+stability) 342 us. The earlier CI run of commit 9814ba9 on the same machine took
+26.5 minutes and 186.3 CPU-minutes for the same 1798 us (bench runs 182.4 minutes),
+so the same work varies by some 6% from run to run here. A machine of the same kind
+elsewhere ran the built specification in two thirds of this machine's CPU time.
 
 .. bench times: written by scripts/bench_times.py --rst, do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Least, s
+     - Most, s
+     - Sum, min
+     - Filter, us
+   * - ``fromb/clkgen``
+     - 4
+     - 15
+     - 19
+     - 1.2
+     - 0.0
+   * - ``fromb/codeswitch``
+     - 1
+     - 361
+     - 361
+     - 6.0
+     - 115.5
+   * - ``fromb/cv``
+     - 4
+     - 1
+     - 1
+     - 0.1
+     - 0.0
+   * - ``fromb/f3db``
+     - 4
+     - 171
+     - 212
+     - 12.6
+     - 132.0
+   * - ``fromb/flow``
+     - 1
+     - 69
+     - 69
+     - 1.2
+     - 0.0
+   * - ``fromb/logic``
+     - 1
+     - 31
+     - 31
+     - 0.5
+     - 0.0
+   * - ``fromb/lvlshift``
+     - 4
+     - 2
+     - 4
+     - 0.2
+     - 0.0
+   * - ``fromb/model``
+     - 4
+     - 162
+     - 203
+     - 12.1
+     - 132.0
+   * - ``fromb/noise``
+     - 4
+     - 54
+     - 77
+     - 4.3
+     - 42.0
+   * - ``fromb/offset``
+     - 10
+     - 56
+     - 79
+     - 10.2
+     - 121.0
+   * - ``fromb/ota``
+     - 4
+     - 13
+     - 17
+     - 1.0
+     - 0.0
+   * - ``fromb/power``
+     - 1
+     - 132
+     - 132
+     - 2.2
+     - 25.0
+   * - ``fromb/powerup``
+     - 4
+     - 354
+     - 409
+     - 25.1
+     - 326.0
+   * - ``fromb/psr``
+     - 12
+     - 204
+     - 287
+     - 48.2
+     - 588.0
+   * - ``fromb/ref``
+     - 4
+     - 27
+     - 38
+     - 2.2
+     - 0.0
+   * - ``fromb/stability``
+     - 4
+     - 73
+     - 110
+     - 5.9
+     - 42.0
+   * - ``fromb/stability_code11``
+     - 1
+     - 53
+     - 53
+     - 0.9
+     - 10.5
+   * - ``fromb/startup``
+     - 8
+     - 4
+     - 10
+     - 0.9
+     - 0.0
+   * - ``fromb/thd``
+     - 4
+     - 297
+     - 383
+     - 22.5
+     - 264.0
+   * - ``fromb/vcmbuf``
+     - 18
+     - 16
+     - 34
+     - 6.7
+     - 0.0
+   * - ``fromb_int1_core/transfer``
+     - 4
+     - 56
+     - 65
+     - 4.1
+     - 0.0
+   * - all
+     - 101
+     -
+     -
+     - 168.0
+     - 1798.0
+
 .. end of bench times

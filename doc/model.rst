@@ -303,8 +303,8 @@ difference over the transistors' figure. ``thd_2vpp_dbc`` is the model's THD at
 the input set from the model's own gain at 25 kHz. It is run at the corner's own
 supply, and its row is held at typical (3.3 V) only.
 
-The figures below are from the CI run on a clean clone of commit ee2be56
-(``signoff run signoff/fromb.toml``, SIGNOFF PASS), on the schematic with the
+The figures below are from the CI run on a clean clone of commit 5b413d7
+(``signoff run signoff/fromb.toml``, SIGNOFF OPEN on ``thd_model_gap`` alone), on the schematic with the
 first integrator's merged extraction and the cutoff banks parked in the
 transistors' run. The bench's CPU time is in *Benches*.
 
@@ -317,28 +317,28 @@ transistors' run. The bench's CPU time is in *Benches*.
      - slow_hot
      - fast
    * - model f3db, kHz
-     - 100.044
-     - 99.428
-     - 99.301
-     - 100.356
+     - 100.045
+     - 99.468
+     - 99.336
+     - 100.347
    * - transistor f3db, kHz
-     - 99.963
-     - 99.678
-     - 99.572
-     - 100.172
+     - 100.187
+     - 99.636
+     - 99.531
+     - 100.439
    * - ``f3db_error_pct`` (limit 2)
-     - 0.082
-     - 0.250
-     - 0.272
-     - 0.184
+     - 0.142
+     - 0.169
+     - 0.196
+     - 0.091
    * - model f3db at code 01, kHz
      - 50.20
-     - 49.92
-     - 49.86
+     - 49.94
+     - 49.87
      - 50.34
    * - model f3db at code 10, kHz
      - 33.57
-     - 33.38
+     - 33.39
      - 33.35
      - 33.66
    * - model f3db at code 11, kHz
@@ -347,35 +347,35 @@ transistors' run. The bench's CPU time is in *Benches*.
      - 25.06
      - 25.29
    * - ``thd_2vpp_dbc`` (stretch -55, typ only)
-     - -79.1
-     - -74.4
-     - -20.8
-     - -70.4
+     - -69.7
+     - -53.8
+     - -21.2
+     - -72.3
    * - ``ota_swing_v``, V a side
-     - 0.531
-     - 0.648
-     - 0.404
-     - 0.529
+     - 0.537
+     - 0.654
+     - 0.412
+     - 0.528
    * - ``ota_gain_db``
-     - 77.2
-     - 75.7
+     - 77.3
+     - 75.8
      - 79.4
-     - 72.5
+     - 72.7
    * - ``ota_gbw_mhz``
      - 18.7
      - 18.5
      - 16.6
      - 21.5
    * - ``cv_a1``, 1/V
-     - 0.0526
-     - 0.0681
-     - 0.0845
-     - 0.0326
+     - 0.0502
+     - 0.0626
+     - 0.0796
+     - 0.0314
    * - ``cv_a2``, 1/V^2
-     - -0.0454
-     - -0.0785
-     - -0.0843
-     - -0.0241
+     - -0.0425
+     - -0.0698
+     - -0.0776
+     - -0.0227
    * - ``cv_bottom_share``
      - 0.259
      - 0.266
@@ -383,13 +383,13 @@ transistors' run. The bench's CPU time is in *Benches*.
      - 0.238
    * - ``beta_int2_p2``
      - 0.363
-     - 0.363
-     - 0.357
+     - 0.362
+     - 0.356
      - 0.368
 
 
-The model reads 0.08 to 0.27% from the transistors, and every code lies within 1% of the design script. The slowest settling,
-integrator 2 in p2 at slow_hot, leaves 156 ppm. Of each run's CPU time the
+The model reads 0.09 to 0.20% from the transistors, and every code lies within 1% of the design script. The slowest settling,
+integrator 2 in p2 at slow_hot, leaves 157 ppm. Of each run's CPU time the
 transistors' f3db deck takes 2.8 to 3.5 minutes of wall time beside the rest,
 which (block runs, Verilator build and model runs) ends in about half a minute. At slow_hot the output limit is 0.40 V a
 side at 3.0 V, so 2 Vpp clips there, and the THD figure of that corner is not a
