@@ -211,12 +211,13 @@ Offset over 100 samples
 
 ``make offset-mc OFFSET_JOBS=8`` ran the offset bench at typ with 100 fixed-seed
 mismatch samples (``signoff sim signoff/fromb.toml offset --corner typ --samples 100``
-at commit ee2be56, with the cutoff banks parked and the extracted core, 106.7 CPU-minutes
-and 14.1 minutes on 8 cores), and ``scripts/offset_mc.py`` read each sample's signed
-output offset. All 100 samples gave a figure: the mean is -0.31 mV, the sigma 3.17 mV
-against the 4 mV budget, and the worst sample 7.69 mV (sample 56). An earlier run at
-commit 6d42aea, whose records ran to 18.1 us, lost samples 39 and 92 to "timestep too
-small" at node clk on a falling clk edge; over its other 98 the sigma was 3.18 mV.
+on the sources of commit 5b413d7, with the cutoff banks parked, the extracted core and
+the common-mode buffer, 100.7 minutes of bench runs and 13.1 minutes on 8 cores), and
+``scripts/offset_mc.py`` read each sample's signed output offset. All 100 samples gave
+a figure: the mean is 0.32 mV, the sigma 3.18 mV against the 4 mV budget, and the
+worst sample 7.86 mV (sample 64). Two earlier runs lost samples to "timestep too
+small" at node clk, before the clock generator's inner nodes had their wire loads
+(*Design notes*, *Simulator stops at the clock pin*); in this run none stopped.
 ``scripts/datasheet_plots.py`` draws them in ``doc/offset_histogram.png``. The run is
 made once, outside CI.
 

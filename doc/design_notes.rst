@@ -487,7 +487,11 @@ Simulator stops at the clock pin
    reltol 3e-4 as well. The two offset samples were not run again: the CI's ten
    samples run through, and the stops are listed in ``signoff/pending``. In the
    next 100-sample run (commit ee2be56, records ending at 12.1 us instead of 18.1)
-   every sample ran through, which does not show that the cause is gone.
+   every sample ran through, which does not show that the cause is gone. The
+   cause was then traced to the clock generator's inner nodes (*Simulator stops
+   at the clk pin traced to the generator's inner nodes*), and with their wire
+   loads every one of the 100 samples ran through again on the sources of commit
+   5b413d7, at the project's reltol of 1e-3.
 
 CI over its CPU budget
    With the banks, level shifters, model and code-switch run in, the first CI
