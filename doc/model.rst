@@ -426,9 +426,8 @@ the corner's process and temperature for each supply from 3.0 to 3.6 V in
 amplitudes from 0.1 to 2.5 Vpp differential. It writes
 ``build/sweep/CORNER/thd.csv``, ``fit.csv`` and ``thd.png``. The amplitude is
 the output that the model's small-signal gain at 25 kHz gives, so a clipped run
-reads a smaller fundamental. The run at typ below was made at commit 36a74eb,
-whose OTA, bias and unit capacitor are those of the current circuits, and took
-3.2 minutes of CPU. ``doc/sweep_typ.png`` is its ``thd.png``. It is not part of CI.
+reads a smaller fundamental. The run at typ below was made on the sources of
+commit 5b413d7 and took 4.4 minutes of CPU. ``doc/sweep_typ.png`` is its ``thd.png``. It is not part of CI.
 
 .. list-table:: THD in dBc at typ, model
    :header-rows: 1
@@ -442,64 +441,64 @@ whose OTA, bias and unit capacitor are those of the current circuits, and took
      - 2.2 Vpp
      - 2.5 Vpp
    * - 3.0
-     - 0.517
-     - -106.7
-     - -95.2
-     - -89.4
-     - -86.7
-     - -31.0
-     - -21.8
+     - 0.540
+     - -86.2
+     - -73.1
+     - -64.0
+     - -52.1
+     - -38.2
+     - -23.6
    * - 3.1
-     - 0.524
-     - -112.8
-     - -101.9
-     - -97.3
-     - -94.6
-     - -33.1
-     - -22.4
-   * - 3.2
      - 0.532
-     - -115.0
-     - -101.6
-     - -92.1
-     - -83.8
-     - -36.0
-     - -23.1
-   * - 3.3
-     - 0.531
-     - -108.6
-     - -95.5
-     - -86.6
-     - -79.1
-     - -35.5
+     - -89.4
+     - -76.5
+     - -67.8
+     - -59.4
+     - -35.2
      - -23.0
+   * - 3.2
+     - 0.539
+     - -92.4
+     - -79.9
+     - -72.0
+     - -65.7
+     - -38.7
+     - -23.7
+   * - 3.3
+     - 0.537
+     - -98.4
+     - -85.6
+     - -77.2
+     - -69.7
+     - -37.6
+     - -23.5
    * - 3.4
-     - 0.517
-     - -104.4
-     - -91.4
-     - -82.7
-     - -75.5
-     - -31.0
-     - -21.7
+     - 0.521
+     - -102.5
+     - -90.2
+     - -82.8
+     - -77.2
+     - -31.9
+     - -22.1
    * - 3.5
-     - 0.500
-     - -101.2
-     - -88.2
-     - -79.6
-     - -47.0
-     - -27.3
-     - -20.4
+     - 0.502
+     - -99.7
+     - -87.2
+     - -79.4
+     - -50.5
+     - -27.7
+     - -20.6
    * - 3.6
-     - 0.486
-     - -99.0
-     - -86.1
-     - -77.5
-     - -36.8
-     - -25.2
-     - -19.5
+     - 0.487
+     - -95.0
+     - -82.4
+     - -74.4
+     - -37.5
+     - -25.4
+     - -19.6
 
-Below the output limit the THD is the third harmonic of the capacitors and of
-the OTA's gain droop, whose two parts can have opposite signs. Above 2 Vpp every
+Below the output limit the THD is the third harmonic of the capacitors, of the
+output common mode and of the OTA's input, whose parts can have opposite signs. Above 2 Vpp every
 supply clips. At 3.5 and 3.6 V the fitted limit is under 0.5 V a side, so 2 Vpp
 already clips there.
 
