@@ -34,12 +34,14 @@ f3db: deps netlists extract
 
 thd: deps netlists extract
 	signoff sim $(CONFIG) thd --corner $(CORNER) --at amp=$(AMP)
+	@grep -h '^THD ' build/signoff/fromb.sim.thd/spec/thd/*/command.log
 
 psr: deps netlists extract
 	signoff sim $(CONFIG) psr --corner $(CORNER) --samples 3
 
 noise: deps netlists extract
 	signoff sim $(CONFIG) noise --corner $(CORNER)
+	@grep -h '^Output noise ' build/signoff/fromb.sim.noise/spec/noise/$(CORNER)/command.log
 
 cv: deps build/netlist/fromb_capunit.spice
 	$(PYTHON) scripts/cv.py --corner $(CORNER)

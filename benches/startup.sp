@@ -28,7 +28,7 @@ xc2n 0 out2n 0 0 sg13_hv_nmos w=54u l=4.5u ng=12
 
 vramp ramp_end 0 {ramp_us*1u}
 vstop stop 0 {tstop}
-* the bias's start is regenerative once the pull-up conducts, near 1.2 V; the
+* the bias's start is regenerative once the pull-up conducts, near 1.1 V; the
 * step stays under a hundredth of the ramp so that the supply ramp is followed
 * in at least 100 steps (a 100 ns step across the 1 us ramp stops with
 * "timestep too small" at vbn)

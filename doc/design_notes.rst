@@ -343,6 +343,13 @@ Input pins too light
    the clk pin's 1 pF. The source's 500 ohm charges it in a quarter of a
    nanosecond, so the sampled input is not moved.
 
+Output common-mode row refused by make thd
+   ``make thd`` at typ ended with the row ``output_cm_dc`` not measured: its
+   0.21 mV alone looked to signoff like a figure printed in volts, where the
+   whole run's corners reach 6.35 mV and pass. ``cm_dc_mv`` is in millivolts,
+   and the thd bench now lists it under ``as_printed``. ``make thd`` and ``make
+   noise`` also print the bench's readable line after signoff's summary.
+
 Step run stopped at inp at fast
    With 2 fF of wire load on the bias's inner nodes, the f3db deck at fast
    stopped with "timestep too small" at inp at 30.5 us in the clean-clone CI run

@@ -142,7 +142,7 @@ def main():
 
 def table(found, corner):
     """One row for each bias and temperature: the overdrive, the first-order coefficient fitted beside
-    (13b), and HD2 and HD3 fitted beside predicted for the AMPLITUDE tone."""
+    2 phi_t / (VR - VT)^2, and HD2 and HD3 fitted beside predicted for the AMPLITUDE tone."""
     lines = [f"C-V of {CELL} at {corner}: gate against source and drain at {PLATE} V, fit over +-{HALF_WINDOW} V "
              f"about each bias VR, harmonics for a {AMPLITUDE} V peak tone",
              f"{'temp C':>7} {'VR V':>6} {'VR-VT V':>8} {'C0 fF':>7} {'a1 fit /V':>10} {'2phi_t/(VR-VT)^2':>17} "
