@@ -234,19 +234,21 @@ build 18.7 s, each measured alone).
 deck's writing to the last file written), which for the model bench is its wall time,
 not its CPU time, and ``.ci/run`` prints that table and the CPU time of the whole run.
 
-The figures below are from the CI run on a clean clone of commit 5b413d7, whose
+The figures below are from the CI run on a clean clone of commit d877ae0, whose
 benches and sources are the ones described here (``bash .ci/run`` with an empty HOME
-on this 8-core machine, nothing else running): 25.7 minutes on 8 cores and 175.1
-CPU-minutes in all (173.6 user and 1.5 system, of everything that CI ran), against
-CI's 30 minutes; the bench runs' times add up to 168.0 minutes. The Filter column is
-the simulated time of the whole filter, each run's transient stop times its runs,
-which does not change with the machine: 1798 us in all, of which the six deck
-benches (psr, thd, powerup, f3db, offset and power) take 1456 us against 1519 us at
-the built specification, and the command benches (code switch, model, noise and
-stability) 342 us. The earlier CI run of commit 9814ba9 on the same machine took
-26.5 minutes and 186.3 CPU-minutes for the same 1798 us (bench runs 182.4 minutes),
-so the same work varies by some 6% from run to run here. A machine of the same kind
-elsewhere ran the built specification in two thirds of this machine's CPU time.
+on this 8-core machine, nothing else running): 30.2 minutes on 8 cores and 208.6
+CPU-minutes in all (206.9 user and 1.7 system, of everything that CI ran), over CI's
+30 minutes; the bench runs' times add up to 201.0 minutes. The run before it, on a
+clean clone of commit 5b413d7, whose decks differ only in comments, took 25.7 minutes
+and 175.1 CPU-minutes (bench runs 168.0 minutes), and the CI run of commit 9814ba9
+26.5 minutes and 186.3 CPU-minutes: the same work varies by up to 19% from run to run
+on this machine, and at its slow end CI has no margin left under its 30 minutes. A
+machine of the same kind elsewhere ran the built specification in two thirds of this
+machine's CPU time. The Filter column is the simulated time of the whole filter, each
+run's transient stop times its runs, which does not change with the machine: 1798 us
+in all, of which the six deck benches (psr, thd, powerup, f3db, offset and power) take
+1456 us against 1519 us at the built specification, and the command benches (code
+switch, model, noise and stability) 342 us.
 
 .. bench times: written by scripts/bench_times.py --rst, do not edit
 
@@ -261,15 +263,15 @@ elsewhere ran the built specification in two thirds of this machine's CPU time.
      - Filter, us
    * - ``fromb/clkgen``
      - 4
-     - 15
-     - 19
-     - 1.2
+     - 23
+     - 26
+     - 1.7
      - 0.0
    * - ``fromb/codeswitch``
      - 1
-     - 361
-     - 361
-     - 6.0
+     - 470
+     - 470
+     - 7.8
      - 115.5
    * - ``fromb/cv``
      - 4
@@ -279,21 +281,21 @@ elsewhere ran the built specification in two thirds of this machine's CPU time.
      - 0.0
    * - ``fromb/f3db``
      - 4
-     - 171
-     - 212
-     - 12.6
+     - 186
+     - 254
+     - 14.5
      - 132.0
    * - ``fromb/flow``
      - 1
-     - 69
-     - 69
-     - 1.2
+     - 94
+     - 94
+     - 1.6
      - 0.0
    * - ``fromb/logic``
      - 1
-     - 31
-     - 31
-     - 0.5
+     - 35
+     - 35
+     - 0.6
      - 0.0
    * - ``fromb/lvlshift``
      - 4
@@ -303,93 +305,93 @@ elsewhere ran the built specification in two thirds of this machine's CPU time.
      - 0.0
    * - ``fromb/model``
      - 4
-     - 162
-     - 203
-     - 12.1
+     - 188
+     - 258
+     - 14.2
      - 132.0
    * - ``fromb/noise``
      - 4
-     - 54
-     - 77
-     - 4.3
+     - 69
+     - 93
+     - 5.2
      - 42.0
    * - ``fromb/offset``
      - 10
-     - 56
-     - 79
-     - 10.2
+     - 63
+     - 98
+     - 12.2
      - 121.0
    * - ``fromb/ota``
      - 4
      - 13
-     - 17
+     - 19
      - 1.0
      - 0.0
    * - ``fromb/power``
      - 1
-     - 132
-     - 132
-     - 2.2
+     - 154
+     - 154
+     - 2.6
      - 25.0
    * - ``fromb/powerup``
      - 4
-     - 354
-     - 409
-     - 25.1
+     - 434
+     - 487
+     - 30.8
      - 326.0
    * - ``fromb/psr``
      - 12
-     - 204
-     - 287
-     - 48.2
+     - 256
+     - 328
+     - 58.7
      - 588.0
    * - ``fromb/ref``
      - 4
-     - 27
-     - 38
-     - 2.2
+     - 26
+     - 31
+     - 1.8
      - 0.0
    * - ``fromb/stability``
      - 4
-     - 73
-     - 110
-     - 5.9
+     - 77
+     - 123
+     - 6.5
      - 42.0
    * - ``fromb/stability_code11``
      - 1
-     - 53
-     - 53
-     - 0.9
+     - 73
+     - 73
+     - 1.2
      - 10.5
    * - ``fromb/startup``
      - 8
-     - 4
-     - 10
+     - 3
+     - 12
      - 0.9
      - 0.0
    * - ``fromb/thd``
      - 4
-     - 297
-     - 383
-     - 22.5
+     - 359
+     - 474
+     - 27.2
      - 264.0
    * - ``fromb/vcmbuf``
      - 18
-     - 16
-     - 34
-     - 6.7
+     - 13
+     - 33
+     - 7.6
      - 0.0
    * - ``fromb_int1_core/transfer``
      - 4
-     - 56
-     - 65
-     - 4.1
+     - 63
+     - 74
+     - 4.7
      - 0.0
    * - all
      - 101
      -
      -
-     - 168.0
+     - 201.0
      - 1798.0
 
 .. end of bench times

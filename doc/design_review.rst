@@ -557,10 +557,11 @@ benches. Cases G1 to G9 are their findings.
        estimated wire loads psr runs at reltol 1e-3 at every corner. The noise
        bench prints the floor that it leaves out. Pre-rolls were cut with a start
        at the running levels.
-     - CPU table of *Benches* from the clean-clone CI run of 5b413d7 (25.7
-       minutes and 175.1 CPU-minutes on 8 cores, 1456 us of the filter in the
-       deck benches against 1519; the third less stays open as
-       ``ci_simulated_time``); ``probe_*_floor_uvrms``
+     - CPU table of *Benches* from the clean-clone CI run of d877ae0 (30.2
+       minutes and 208.6 CPU-minutes on 8 cores, 25.7 and 175.1 for the same
+       work in the run of 5b413d7; 1456 us of the filter in the deck benches
+       against 1519; the third less and the wall time stay open as
+       ``ci_simulated_time`` and ``ci_wall_time``); ``probe_*_floor_uvrms``
 
 Review of the changed plan before steps 4 to 6
 ----------------------------------------------
