@@ -12,6 +12,8 @@ import subprocess
 
 import pytest
 
+from scripts import cv, sweep
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
 MERGED = "build/extracted/fromb_int1_core_merged.spice"
@@ -19,7 +21,7 @@ MERGED = "build/extracted/fromb_int1_core_merged.spice"
 # whole-filter targets: every netlist, the drawn core's merged extraction, the Python packages
 FILTER_TARGETS = ["f3db", "thd", "psr", "noise", "test", "signoff", "crossings", "offset-mc"]
 # block targets: the netlists of the cells that their scripts simulate
-BLOCK_TARGETS = {"cv": ["fromb_capunit"], "sweep": ["fromb_capunit", "fromb_ota", "fromb_bias"]}
+BLOCK_TARGETS = {"cv": [cv.CELL], "sweep": sweep.CELLS}
 
 
 def dry_run(target):
