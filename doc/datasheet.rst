@@ -100,7 +100,8 @@ Pins
    * - ``rst_n``
      - input
      - vdd_dig
-     - asynchronous reset, low active, released through two flip-flops
+     - asynchronous reset, low active, released through two flip-flops; must stay
+       low until vdd and vdd_dig are within their ranges
    * - ``fc_load``
      - input
      - vdd_dig
@@ -116,7 +117,8 @@ Pins
    * - ``ready``
      - output
      - vdd_dig
-     - high once the filter and references have settled after a write or a reset
+     - high 264 clk edges after ``rst_n`` rises and 256 clk periods after a load; it
+       counts clk edges and does not sense the supply
 
 Operating conditions
 --------------------
@@ -200,7 +202,8 @@ clk is low, and the CMFB loops bring both OTAs to their output common mode. The
 differential output within 2 mV of their final values, and ``ref`` times vcmo and
 vcmi to 1 mV, both with the parked banks on the taps. After reset ``fromb_ctrl``
 holds code 00 (banks parked) and raises ``ready`` on the 264th clk edge after
-``rst_n`` rises, 132 us, beyond both.
+``rst_n`` rises, 132 us, beyond both. This holds when ``rst_n`` is released after
+vdd and vdd_dig have reached their ranges.
 
 Results
 -------

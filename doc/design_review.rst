@@ -568,8 +568,8 @@ Review of the changed plan before steps 4 to 6
 
 The changed plan (the driven vcmo, the write flag, the budgets on the output common
 mode and the sampled output, the modes and the CPU target) was given to one fresh
-reviewer with the specification. Cases M1 to M5 are its findings, and N1 was found
-on a fresh clone.
+reviewer with the specification. Cases M1 to M5 are its findings; N1 was found on
+a fresh clone and N2 in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -625,6 +625,12 @@ on a fresh clone.
        target must netlist the cells that it reads and write the merged
        extraction, and a Makefile with the prerequisite dropped fails the same
        check; ``make f3db`` and ``make test`` on a fresh clone with an empty HOME
+   * - N2
+     - Released before vdd is up, ``rst_n`` lets ``ready`` rise before the
+       filter settles.
+     - low
+     - ``rst_n`` must stay low until both supplies are in range.
+     - none: documents only
 
 Review of the sampling-bias buffer
 ----------------------------------

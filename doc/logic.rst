@@ -33,7 +33,8 @@ Ports
    * - ``rst_n``
      - in
      - reset, low active, asserted asynchronously and released through a
-       two-flop synchroniser
+       two-flop synchroniser; must stay low until vdd and vdd_dig are within
+       their ranges
    * - ``fc_load``
      - in
      - write strobe, rising edge active, asynchronous to ``clk``
@@ -48,8 +49,9 @@ Ports
      - bank k is parked on the ladder's unfiltered taps while bit k is high
    * - ``ready``
      - out
-     - high once the filter has settled after the last write or reset; low
-       from the rising edge of ``fc_load`` on
+     - high 264 clk edges after ``rst_n`` rises and 256 clk periods after a
+       load; it counts clk edges and does not sense the supply; low from the
+       rising edge of ``fc_load`` on
 
 Registers
 ---------
